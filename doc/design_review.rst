@@ -1,0 +1,78 @@
+Design review
+=============
+
+The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
+
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases, and the project has simulated none of them yet. A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Only D1's drain junction pulls g1 down, so at low PIN the bias creeps for tens of microseconds and holds the state of an earlier, higher PIN. At 100 kOhm and 0.45 V per pin (about -13 dBm) PCE reads 25.0% at 1 us, 16.5% at 6 us and 12.8% at 16 us, still falling. At 1 MOhm and 0.38 V per pin VOUT is 1.23 V at 2 us and 0.84 V at 12 us. After a 1 us burst at +4.7 dBm and a drop to -13.8 dBm, VOUT is 0.92 V at 15 us and falling.
+     - serious
+     - Bleeds B1 and B2 give each gate node a DC balance. They are sized so that the bias settles within 2 us at the lowest PIN of the sweep at every corner. The sensitivity search runs from rest and after a +5 dBm burst, and reports the worse result.
+     - Not built yet. The sizing study (part 1) adds a 20 us run at the lowest PIN at all 15 corners, with and without the bleed. The sensitivity bench (part 5) adds the from-rest and after-burst pair.
+   * - 2
+     - The old settle rule (two adjacent 20-cycle windows within 0.2%) accepts steps that still drift. At 1 MOhm and 0.45 V per pin it passes at 0.89 us on a 1.76 V overshoot, while VOUT is 0.93 V at 12 us. At 100 kOhm it accepts a PCE of 25.0% that settles at 12.8% or less.
+     - serious
+     - Three 100-cycle windows at least 0.5 us apart are read on VOUT and every gate-node bias, and the change still to come is extrapolated geometrically. It must stay under 0.2% of VOUT and 5 mV, and a drift that does not shrink fails the step. A 100 us reference run at tt must agree with the short form within 0.1 dB.
+     - Not built yet. The benches (part 5) add test cases built from these waveforms, which the post script must reject, and the reference run.
+   * - 3
+     - The CI time budget is several times too small. Simulation costs 9 to 14 CPU-s per microsecond at 100 kOhm and up to 33 at low PIN into 1 MOhm, plus 11 s to load the models. Settled 1 MOhm steps need over 12 us, so 15 corners, 10 mismatch samples and the spec faults take over 260 CPU-min, over 2 hours on 2 cores.
+     - serious
+     - The budget is rebuilt from the measured rates, with a target of 4 CPU-min a corner for all short forms on the extracted netlist. Open load, input impedance and start-up move to the full form, and each spec fault's rerun is counted.
+     - Not built yet. Each bench (part 5) records its CPU time on the extracted netlist, and a whole ``signoff run`` is timed.
+   * - 4
+     - ``mim_tenth`` cannot fail the sensitivity row, because PIN is measured at the pins and the MiM divider is lossless. With C1 = C2 = 80 fF into 1 MOhm, 1 V is reached at about -16.5 dBm against about -17.5 dBm intact at the same 8 us, and 1.00 V at -17.0 dBm in a second run. Both are far inside -10 dBm.
+     - serious
+     - LVS catches the fault. The ``spec:sensitivity`` entry is kept, runs on the final sizes, and the design is not weakened to catch the fault. C1 joins the sizing study.
+     - Not built yet. The ``lvs`` entry comes with the tiling (part 3) and the ``spec:sensitivity`` entry with the sensitivity bench (part 5). While uncaught, the entry is listed as a miss with its figures in the open-items list.
+   * - 5
+     - ``ring_removed`` is caught by LVS as well, or by nothing. Removing the inner p+ ring of stage 2 floats its pocket, so LVS fails. Removing the outer VSS ring leaves every switch inside its own ring and pocket, so the planned ring check passes.
+     - serious
+     - The ring check also requires a closed p+ VSS ring around every deep-n-well pocket, and the fault is planted on that outer ring.
+     - Not built yet. The ring check and the ``ring_removed`` entry come with the tiling (part 3).
+   * - 6
+     - Sizing for least on-resistance moves the wrong way. With 8 um switches PCE_PEAK is 27.2% at tt_27, 24.9% at sf_27 and 25.7% at ss_m40 before extraction. About half the absorbed power goes into gate and junction charge, which grows with width (33.1% at 4 um, 27.2% at 8 um, 20.4% at 16 um).
+     - serious
+     - Widths are chosen for the least total loss at the worst corners, starting at 4 um. The stress rows stay in the loop, because narrower switches need more drive to reach +5 dBm.
+     - Not built yet. The sizing study (part 1) reports PCE_PEAK at sf_27 and ss_m40 against width, with the loss split.
+   * - 7
+     - At high PIN the crest of g1 forward-biases D1's drain junction, which is the emitter of a vertical PNP that the models do not hold. At 100 kOhm and +5.5 dBm, g1 - VOUT in stage 3 swings from -2.86 V to +0.96 V, and reaches +1.09 V at 1.6 V per pin.
+     - minor
+     - The stress bench reports the largest gate-node crest above hi (``vfwd_max_v``). Sizing keeps it under 0.5 V at +5 dBm where the other rows allow, and otherwise the datasheet states it.
+     - Not built yet. The stress bench (part 5) adds ``vfwd_max_v``.
+   * - 8
+     - The area budget left out capacitance and put every capacitor over the devices. The sizes add up to 10.6 pF, not 9 pF, which is about 5,300 um2 of capm and cannot sit over about 2,700 um2 of devices.
+     - minor
+     - Every capacitor is counted. The hold capacitors and CL sit beside the chain, and the bounding box is budgeted at 10,000 to 15,000 um2.
+     - ``make test`` compares the area that the procedures report for every leaf cell with KLayout's measure of its GDS (``checks/gds_area.py``). The area row of ``rect3`` comes with the tiling (part 3) and is not built yet.
+   * - S1
+     - At +5 dBm the MiM capacitors hold 6 to 8 V (about 6.7 V on C1 and C2 of stage 3, about 8 V on CL). The kit's device documentation, as cited in the second review, gives cap_mim_m3_1 a range of 0 to 5 V. No bench or row checks capacitor voltage.
+     - serious
+     - The stress bench will report the peak voltage across every capacitor against the kit's rating. Where the rating is exceeded, the capacitor arrays use DC-balanced series units or a capacitor of higher rating, and the area is budgeted again.
+     - Not built yet, and the voltages are not yet confirmed by simulation. The stress bench (part 5) adds the report. The case is listed under the stress bench's row of the open-items list.
+   * - S2
+     - The binding 5.5 V stress limit is held only at 100 kOhm. The 1 MOhm rows are stretch rows and the open load is not measured, although the plan's own figure is 5.1 V at +4 dBm into 1 MOhm with 4 um switches, which is about 5.7 V at +5 dBm.
+     - serious
+     - The project's own configuration adds binding 5.5 V rows for 1 MOhm at every corner, and for the open load, whose bench now runs only in the full form, once it has a short form that fits the CI budget. If sizing cannot meet them, an output limiter set above the 100 kOhm operating voltage is planned.
+     - Not built yet. The rows come with the stress bench (part 5). The case is listed under the stress and open-load bench rows of the open-items list.
+   * - S3
+     - Sign-off extracted capacitance only, although R and C extraction is required. A local interconnect of 50 Ohm on each of the six switch nodes loses about 25 uW, so a reported PCE of 32% could really be 29.5%.
+     - serious
+     - Every leaf cell that contains a transistor is extracted with resistance and capacitance (``parasitics = "rc"``). The MiM and bleed cells keep capacitance only, because Magic's resistance extraction can fail on a cell without a transistor.
+     - Fixed for the leaf cells in the sign-off configuration. The ``rect3`` entry will be extracted with R and C when ``rect3`` is laid out, and is not built yet.
+   * - S4
+     - Nothing fails when the DFB rectifier keeps more reverse charge per cycle than the baseline, although the proof requires less.
+     - serious
+     - A row of the project's own configuration holds ``qrev_ratio`` under 1 at every corner, and a missing figure fails it.
+     - Not built yet. The reverse-charge bench (part 5) adds the row. The case is listed as the reverse-charge proof in the open-items list.
+
+The first review also found much of the plan sound. The stage connections, body ties and well potentials rectify and stack as intended. The direction of D1 and the phasing of C3 and C4 match the review (Recent Development of High-PCE CMOS RF-DC Rectifier With Wide PIN Dynamic Range), Section VII.C, and the MiM top plates face the switch and gate nodes. The link budget gives 898.1 MHz and 900.6 MHz, and the ripple on CL at 100 kOhm is 0.28%. Stress at +5 dBm into 100 kOhm with 8 um switches peaked at 4.26 V to 4.44 V (the VGD of MP1) at tt and ff -40 C. The dnwell.3 and nwell.7 spacings are sound, and Magic extracts no parasitic well diodes that would disturb LVS.

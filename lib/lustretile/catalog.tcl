@@ -1,0 +1,19 @@
+# Leaf cells that are built and signed off
+
+# List the sign-off cells for a size dict
+# A finger cannot pass the full DRC alone, so each finger is signed off
+# inside the smallest cell that is clean: the finger in its own ring.
+proc lustretile::leaf_cells {sizes} {
+    set chosen [dict get $sizes chosen]
+    set mn [dict get $chosen switch_n]
+    set mp [dict get $chosen switch_p]
+    set diode [dict get $chosen diode]
+    return [list \
+        [dict create name nsw_ringed kind nsw ring pring params $mn] \
+        [dict create name nsw_pocket kind nsw ring pocket params $mn] \
+        [dict create name psw_ringed kind psw ring nring params $mp] \
+        [dict create name dfb_ringed kind dfb ring nring params $diode] \
+        [dict create name mim_unit kind mim params {w 5.0 h 5.0}] \
+        [dict create name bleed_unit kind bleed params [list r [dict get $chosen bleed r_ohm]]] \
+    ]
+}

@@ -1,0 +1,134 @@
+# lustretile common drawing helpers
+
+namespace eval lustretile {
+    variable outdir build/gds
+    variable magdir build/mag
+
+    # least dimensions in um, thick-oxide rules where they differ
+    variable rule [dict create \
+        grid            0.005 \
+        licon           0.17 \
+        licon_gate      0.055 \
+        diff_licon      0.06 \
+        diff_licon_side 0.04 \
+        tap_licon       0.12 \
+        li_width        0.17 \
+        li_licon        0.08 \
+        li_space        0.17 \
+        mcon            0.17 \
+        m1_width        0.14 \
+        m1_mcon         0.06 \
+        m1_mcon_side    0.03 \
+        m1_space        0.14 \
+        poly_space      0.21 \
+        poly_licon      0.08 \
+        poly_endcap     0.13 \
+        poly_diff       0.075 \
+        mv_diff_width   0.29 \
+        mv_diff_end     0.25 \
+        mv_diff_tap     0.37 \
+        npc_licon       0.10 \
+    ]
+}
+
+# Look up a rule
+proc lustretile::r {name} {
+    variable rule
+    return [dict get $rule $name]
+}
+
+# Round to the manufacturing grid
+proc lustretile::ongrid {value} {
+    set steps [expr {round($value / 0.005)}]
+    return [format %.3f [expr {$steps * 0.005}]]
+}
+
+# Paint one rectangle in um
+proc lustretile::rect {layer x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {
+        set $v [ongrid [set $v]]
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Place a label on a layer over a rectangle in um
+proc lustretile::pin {name layer x1 y1 x2 y2} {
+    foreach v {x1 y1 x2 y2} {
+        set $v [ongrid [set $v]]
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Check a parameter dict against the keys a procedure knows
+proc lustretile::params {proc defaults given} {
+    dict for {key value} $given {
+        if {![dict exists $defaults $key]} {
+            error "$proc: unknown parameter '$key'"
+        }
+    }
+    set merged [dict merge $defaults $given]
+    dict for {key value} $merged {
+        if {$key ne "name" && $key ne "device" && ![string is double -strict $value]} {
+            error "$proc: parameter '$key' is not a number: '$value'"
+        }
+    }
+    return $merged
+}
+
+# Fail unless a value is at least a limit
+proc lustretile::atleast {proc what value limit} {
+    if {$value < $limit - 1e-9} {
+        error "$proc: $what $value is under the least allowed $limit"
+    }
+}
+
+# Fail unless a value is a whole number of at least one
+proc lustretile::count {proc what value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "$proc: $what must be a whole number of at least 1, not '$value'"
+    }
+}
+
+# Format a size for a cell name
+proc lustretile::tag {value} {
+    return [string map {. p} [format %g $value]]
+}
+
+# Open a fresh cell for drawing
+# A cell of the same name left in memory or on the search path from an
+# earlier build would keep its old subcells, so it is deleted first.
+proc lustretile::begin {name} {
+    variable magdir
+    file mkdir $magdir
+    addpath [file normalize $magdir]
+    load lustretile_scratch -silent
+    if {[cellname list exists $name] ne "0"} {
+        cellname delete $name -noprompt
+    }
+    file delete [file join $magdir $name.mag]
+    cellname create $name
+    load $name -silent
+}
+
+# Write the open cell to GDS and return its record
+proc lustretile::finish {name ports {extra {}}} {
+    variable outdir
+    variable magdir
+    file mkdir $outdir $magdir
+
+    select top cell
+    set path [file join $outdir $name.gds]
+    gds nodatestamp yes
+    gds write $path
+    gds::clear_dates $path
+    save [file join $magdir $name]
+
+    set bbox [gds_bbox $path $name]
+    lassign $bbox x1 y1 x2 y2
+    set area [format %.4f [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    return [dict merge [dict create name $name ports $ports gds $path \
+        bbox $bbox area_um2 $area] $extra]
+}

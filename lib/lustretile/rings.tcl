@@ -1,0 +1,180 @@
+# Guard rings and deep-n-well pockets
+
+namespace eval lustretile {
+    variable ring_kinds [dict create \
+        p {tap mvpsd contact mvpsc} \
+        n {tap mvnsd contact mvnsc} \
+    ]
+}
+
+# Draw a tap ring around a clear area from (0,0) to (w,h)
+# The ring's metal1 is returned as the port rectangle.
+proc lustretile::ring_draw {kind w h {width 0.29}} {
+    return [ring_draw_at $kind 0 0 $w $h $width]
+}
+
+# Check the clear area of a ring
+proc lustretile::ring_params {proc params} {
+    set p [params $proc {name "" w 2.0 h 2.0 width 0.29} $params]
+    dict with p {}
+    atleast $proc "clear width" $w 0.29
+    atleast $proc "clear height" $h 0.29
+    atleast $proc "ring width" $width 0.29
+    return $p
+}
+
+# P+ guard ring on the substrate or an isolated p-well
+proc lustretile::pring {params} {
+    set p [ring_params pring $params]
+    dict with p {}
+    if {$name eq ""} {
+        set name pring_[tag $w]x[tag $h]
+    }
+    begin $name
+    set port [ring_draw p $w $h $width]
+    pin B m1 {*}$port
+    return [finish $name {B} [dict create clear [list 0 0 $w $h] shapes [dict create B $port]]]
+}
+
+# N+ guard ring with its n-well over the clear area
+proc lustretile::nring {params} {
+    set p [ring_params nring $params]
+    dict with p {}
+    if {$name eq ""} {
+        set name nring_[tag $w]x[tag $h]
+    }
+    begin $name
+    set port [ring_draw n $w $h $width]
+    set well [expr {$width + 0.33}]
+    rect nwell [expr {-$well}] [expr {-$well}] [expr {$w + $well}] [expr {$h + $well}]
+    pin B m1 {*}$port
+    return [finish $name {B} [dict create clear [list 0 0 $w $h] shapes [dict create B $port]]]
+}
+
+# Deep-n-well pocket with its n-well ring and the p+ ring of its isolated p-well
+# The n-well ring straddles the deep n-well's edge by 0.4 um outside and
+# 1.03 um inside, and its n+ tap sits at its middle.
+proc lustretile::pocket {params} {
+    set p [params pocket {name "" w 3.0 h 3.0} $params]
+    dict with p {}
+    atleast pocket "clear width" $w 0.29
+    atleast pocket "clear height" $h 0.29
+    if {$name eq ""} {
+        set name pocket_[tag $w]x[tag $h]
+    }
+    begin $name
+
+    # isolated p-well ring
+    set t 0.29
+    set pport [ring_draw p $w $h $t]
+
+    # deep n-well and its n-well ring
+    set gap 0.34
+    set inner [expr {$t + $gap}]
+    set band 1.43
+    set x1 [expr {-$inner - $band}]
+    set y1 $x1
+    set x2 [expr {$w + $inner + $band}]
+    set y2 [expr {$h + $inner + $band}]
+    rect nwell $x1 $y1 $x2 $y2
+    rect dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    box values [ongrid [expr {-$inner}]]um [ongrid [expr {-$inner}]]um \
+        [ongrid [expr {$w + $inner}]]um [ongrid [expr {$h + $inner}]]um
+    erase nwell
+
+    # n+ tap at the middle of the n-well band
+    set middle [expr {$inner + ($band - $t) / 2.0}]
+    set nport [ring_draw_at n [expr {-$middle}] [expr {-$middle}] \
+        [expr {$w + $middle}] [expr {$h + $middle}] $t]
+
+    pin P m1 {*}$pport
+    pin N m1 {*}$nport
+    return [finish $name {P N} [dict create clear [list 0 0 $w $h] \
+        shapes [dict create P $pport N $nport]]]
+}
+
+# Draw a tap ring with its clear area at (x1,y1) to (x2,y2)
+proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width} {
+    variable ring_kinds
+    set layers [dict get $ring_kinds $kind]
+    set t $width
+    set edge [expr {($t - [r licon]) / 2.0}]
+    set sides [list \
+        [list [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] $y1] \
+        [list [expr {$x1 - $t}] $y2 [expr {$x2 + $t}] [expr {$y2 + $t}]] \
+        [list [expr {$x1 - $t}] [expr {$y1 - $t}] $x1 [expr {$y2 + $t}]] \
+        [list $x2 [expr {$y1 - $t}] [expr {$x2 + $t}] [expr {$y2 + $t}]]]
+    # cuts stop short of the corners, and li and metal1 run all round
+    set ends [expr {$edge + 0.08}]
+    set space [expr {$edge - 0.19}]
+    set cuts [list \
+        [list [expr {$x1 - $t + $ends}] [expr {$y1 - $t + $edge}] [expr {$x2 + $t - $ends}] [expr {$y1 - $edge}]] \
+        [list [expr {$x1 - $t + $ends}] [expr {$y2 + $edge}] [expr {$x2 + $t - $ends}] [expr {$y2 + $t - $edge}]] \
+        [list [expr {$x1 - $t + $edge}] [expr {$y1 - $space}] [expr {$x1 - $edge}] [expr {$y2 + $space}]] \
+        [list [expr {$x2 + $edge}] [expr {$y1 - $space}] [expr {$x2 + $t - $edge}] [expr {$y2 + $space}]]]
+    set lines [list \
+        [list [expr {$x1 - $t + $edge}] [expr {$y1 - $t + $edge}] [expr {$x2 + $t - $edge}] [expr {$y1 - $edge}]] \
+        [list [expr {$x1 - $t + $edge}] [expr {$y2 + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]] \
+        [list [expr {$x1 - $t + $edge}] [expr {$y1 - $t + $edge}] [expr {$x1 - $edge}] [expr {$y2 + $t - $edge}]] \
+        [list [expr {$x2 + $edge}] [expr {$y1 - $t + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]]]
+    foreach side $sides cut $cuts line $lines {
+        rect [dict get $layers tap] {*}$side
+        rect [dict get $layers contact] {*}$cut
+        rect mcon {*}$cut
+        lassign $line c1 d1 c2 d2
+        rect li $c1 $d1 $c2 $d2
+        rect m1 [expr {$c1 - 0.03}] [expr {$d1 - 0.03}] [expr {$c2 + 0.03}] [expr {$d2 + 0.03}]
+    }
+    lassign [lindex $lines 0] c1 d1 c2 d2
+    return [list [expr {$c1 - 0.03}] [expr {$d1 - 0.03}] [expr {$c2 + 0.03}] [expr {$d2 + 0.03}]]
+}
+
+# Place a finger inside a ring or pocket as one cell
+# Each port is a label and its source, a finger port or ring:PORT.
+proc lustretile::ringed {name finger ringproc ports} {
+    lassign [dict get $finger keepout] kx1 ky1 kx2 ky2
+    set w [ongrid [expr {$kx2 - $kx1}]]
+    set h [ongrid [expr {$ky2 - $ky1}]]
+    set ring [$ringproc [dict create w $w h $h]]
+
+    begin $name
+    box values [ongrid $kx1]um [ongrid $ky1]um [ongrid $kx1]um [ongrid $ky1]um
+    getcell [dict get $ring name] child 0 0
+    box values 0 0 0 0
+    getcell [dict get $finger name] child 0 0
+
+    foreach port $ports {
+        lassign $port label from
+        if {[string match ring:* $from]} {
+            lassign [dict get $ring shapes [string range $from 5 end]] x1 y1 x2 y2
+            pin $label m1 [expr {$x1 + $kx1}] [expr {$y1 + $ky1}] [expr {$x2 + $kx1}] [expr {$y2 + $ky1}]
+        } else {
+            pin $label m1 {*}[dict get $finger shapes $from]
+        }
+    }
+    return [finish $name [lmap port $ports {lindex $port 0}] \
+        [dict create finger [dict get $finger name] ring [dict get $ring name]]]
+}
+
+# Build one catalog entry
+proc lustretile::build {entry} {
+    set name [dict get $entry name]
+    set kind [dict get $entry kind]
+    set params [dict get $entry params]
+    switch -- $kind {
+        nsw - psw - dfb {
+            set finger [$kind $params]
+            set pins [expr {$kind eq "dfb" ? {D S} : {D G S}}]
+            set ports [lmap pin $pins {list $pin $pin}]
+            if {[dict get $entry ring] eq "pocket"} {
+                lappend ports {P ring:P} {N ring:N}
+            } else {
+                lappend ports {B ring:B}
+            }
+            return [ringed $name $finger [dict get $entry ring] $ports]
+        }
+        default {
+            return [$kind [dict merge $params [dict create name $name]]]
+        }
+    }
+}

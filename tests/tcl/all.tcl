@@ -1,0 +1,154 @@
+# Library tests in Magic
+
+package require tcltest
+namespace import tcltest::*
+lappend auto_path [file join [pwd] lib]
+package require lustretile
+
+set work [file normalize build/tests/tcl]
+file delete -force $work
+file mkdir $work
+set sizes [source design/rect3.tcl]
+
+# Report each test as it ends
+configure -verbose {start pass error}
+
+# Run a procedure into an empty folder and list what it wrote
+proc attempt {folder script} {
+    set lustretile::outdir [file join $::work $folder gds]
+    set lustretile::magdir [file join $::work $folder mag]
+    set failed [catch {uplevel 1 $script} message]
+    set written [glob -nocomplain -directory $lustretile::outdir *]
+    return [list $failed $message [llength $written]]
+}
+
+# Bad parameters
+test nsw-narrow {a width under the rule is refused} -body {
+    attempt narrow {lustretile::nsw {w 0.3}}
+} -result {1 {nsw: width 0.3 is under the least allowed 0.42} 0}
+
+test nsw-short {a native length under 0.9 um is refused} -body {
+    attempt short {lustretile::nsw {l 0.5}}
+} -result {1 {nsw: length 0.5 is under the least allowed 0.9} 0}
+
+test nsw-nofinger {zero fingers are refused} -body {
+    attempt nofinger {lustretile::nsw {nf 0}}
+} -result {1 {nsw: finger count must be a whole number of at least 1, not '0'} 0}
+
+test nsw-device {an unknown device is refused} -body {
+    attempt device {lustretile::nsw {device nokit_nfet}}
+} -result {1 {nsw: unknown device 'nokit_nfet'} 0}
+
+test psw-device {a device of the other polarity is refused} -body {
+    attempt polarity {lustretile::psw {device nfet_05v0_nvt}}
+} -result {1 {psw: device 'nfet_05v0_nvt' is not a pfet_g5v0d10v5} 0}
+
+test psw-short {a thick-oxide length under 0.5 um is refused} -body {
+    attempt pshort {lustretile::psw {l 0.45}}
+} -result {1 {psw: length 0.45 is under the least allowed 0.5} 0}
+
+test dfb-grid {a size off the grid is refused} -body {
+    attempt grid {lustretile::dfb {w 1.002}}
+} -result {1 {dfb: width 1.002 or length 0.5 is off the 0.005 um grid} 0}
+
+test nsw-key {an unknown key is refused} -body {
+    attempt key {lustretile::nsw {width 4}}
+} -result {1 {nsw: unknown parameter 'width'} 0}
+
+test nsw-garbled {a value that is not a number is refused} -body {
+    attempt garbled {lustretile::nsw {w 4x}}
+} -result {1 {nsw: parameter 'w' is not a number: '4x'} 0}
+
+test pring-small {a ring with a clear area under the rule is refused} -body {
+    attempt ring {lustretile::pring {w 0.2}}
+} -result {1 {pring: clear width 0.2 is under the least allowed 0.29} 0}
+
+test pocket-small {a pocket with a clear area under the rule is refused} -body {
+    attempt pocket {lustretile::pocket {h 0.1}}
+} -result {1 {pocket: clear height 0.1 is under the least allowed 0.29} 0}
+
+test mim-small {a MiM unit under the least width is refused} -body {
+    attempt mim {lustretile::mim {w 0.5}}
+} -result {1 {mim: capm width 0.5 is under the least allowed 1.0} 0}
+
+test bleed-zero {a bleed of zero ohm is refused} -body {
+    attempt bleed {lustretile::bleed {r 0}}
+} -result {1 {bleed: resistance r must be over 0 and at most 1e12 ohm, not '0'} 0}
+
+test bleed-segments {a bleed of zero segments is refused} -body {
+    attempt segments {lustretile::bleed {segments 0}}
+} -result {1 {bleed: segment count must be a whole number of at least 1, not '0'} 0}
+
+# Same dict, same bytes
+proc bytes {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+foreach entry [lustretile::leaf_cells $sizes] {
+    set name [dict get $entry name]
+    test repeat-$name "$name gives the same GDS bytes twice" -body {
+        set first [lindex [attempt once {lustretile::build $entry}] 1]
+        set second [lindex [attempt twice {lustretile::build $entry}] 1]
+        expr {[bytes [dict get $first gds]] eq [bytes [dict get $second gds]]}
+    } -result 1
+}
+
+# Ports against the schematic
+proc subckt_pins {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $name} {
+            return [lsort [lrange $line 2 end]]
+        }
+    }
+    error "no subcircuit $name"
+}
+
+foreach entry [lustretile::leaf_cells $sizes] {
+    set name [dict get $entry name]
+    test ports-$name "$name has the ports of its schematic" -body {
+        set record [lindex [attempt ports {lustretile::build $entry}] 1]
+        set schematic [subckt_pins [lustretile::netlist::cell $entry] $name]
+        expr {[lsort [dict get $record ports]] eq $schematic ? "match" : "[dict get $record ports] against $schematic"}
+    } -result match
+}
+
+test netlist-kind {an unknown cell kind has no schematic} -body {
+    lustretile::netlist::cell {name x kind nokit params {}}
+} -returnCodes error -result {netlist: unknown cell kind 'nokit'}
+
+# GDS reader
+test gds-missing {a missing GDS is an error} -body {
+    lustretile::gds_bbox [file join $work none.gds] none
+} -returnCodes error -match glob -result {gds: no such file:*}
+
+test gds-garbled {a garbled GDS is an error} -body {
+    set path [file join $work garbled.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel [binary format cu* {0 2 0 0 7 7 7}]
+    close $channel
+    lustretile::gds_bbox $path garbled
+} -returnCodes error -match glob -result {gds: garbled record*}
+
+test gds-cut {a GDS cut short is an error} -body {
+    set record [lindex [attempt cut {lustretile::nsw {w 2}}] 1]
+    set data [bytes [dict get $record gds]]
+    set path [file join $work cut.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel [string range $data 0 end-40]
+    close $channel
+    lustretile::gds_bbox $path [dict get $record name]
+} -returnCodes error -match glob -result {gds: *}
+
+test gds-area {the area is the product of the bounding box sides} -body {
+    set record [lindex [attempt area {lustretile::pring {w 2 h 3}}] 1]
+    lassign [dict get $record bbox] x1 y1 x2 y2
+    expr {abs(($x2 - $x1) * ($y2 - $y1) - [dict get $record area_um2]) < 1e-3}
+} -result 1
+
+# Totals
+set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
+puts "$tcltest::numTests(Passed) passed, $tcltest::numTests(Failed) failed"
+exit [expr {$tcltest::numTests(Failed) > 0 || $total == 0}]

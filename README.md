@@ -1,0 +1,72 @@
+# lustretile
+
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), and prints each cell's area |
+| `make test` | builds, runs the Tcl tests in Magic and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
+| `bash .ci/run` | installs the packages that the build and tests use, then runs `make test` |
+
+## Tools
+
+You need Magic 8.3 with the sky130A tech files under `$PDK_ROOT`, netgen, ngspice, KLayout's Python module in `$PYTHON_EXE`, `tclsh` 8.6 with tcltest, and Python 3 with pytest and numpy. `.ci/run` installs make, Tcl, pytest and numpy. The EDA tools and the process kit must already be on the machine.
+
+Sign-off is the command `signoff`, installed on the machine (`signoff help`). The project configures it in `signoff/rect3.toml`, which includes the locked limits in `signoff/rect3.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of unmet rows and of the parts of the requirements that are not built yet.
+
+## Using the library
+
+The library is a Tcl package that runs inside Magic in batch:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc script.tcl
+```
+
+```tcl
+lappend auto_path lib
+package require lustretile
+set record [lustretile::nsw {w 2.0 nf 2}]
+dict get $record area_um2
+```
+
+Every procedure takes a dict of parameters, checks it before it draws anything, writes the cell to GDS in `$lustretile::outdir` (and a `.mag` in `$lustretile::magdir`), and returns a dict with the cell's `name`, `ports`, `gds`, `bbox` and `area_um2`. The area is the bounding box of the cell as written to GDS, including the implants and wells that Magic grows on output. A bad parameter (a width under the rule, an unknown key or device, zero fingers) raises an error and writes no file.
+
+| Procedure | Cell | Parameters | Ports |
+|---|---|---|---|
+| `nsw` | nfet_05v0_nvt switch finger | `w` (one finger), `l` (at least 0.9), `nf` | D, G, S |
+| `psw` | pfet_g5v0d10v5 switch finger with its n-well | `w`, `l` (at least 0.5), `nf` | D, G, S |
+| `dfb` | diode-configured pfet_g5v0d10v5 bias finger | `w`, `l`, `nf` | D, S |
+| `mim` | cap_mim_m3_1 unit with its via3 contact to metal4 | `w`, `h` | T, B |
+| `bleed` | gate-node bleed, an xhigh_po poly resistor | `r` | P, N |
+| `pring` | p+ guard ring around a clear area | `w`, `h` | B |
+| `nring` | n+ guard ring with its n-well | `w`, `h` | B |
+| `pocket` | deep n-well with its n-well ring, isolated p-well and p+ ring | `w`, `h` | P, N |
+
+A finger's sources are its even diffusion columns and its drains the odd ones, with the source bus below the diffusion, the drain bus above it and the gate bar on top. A switch is drawn as two fingers around one drain, which halves the junction on the RF node.
+
+The bleed is a high-resistance poly resistor rather than a long-channel MOS device. It must conduct at the lowest input power, where a stage swings only about 0.3 V, and a thick-oxide device driven by the stage's own swing would be off there.
+
+## Sizes
+
+`design/rect3.tcl` is the only place where sizes live. It returns a dict with the architecture's starting values (`hand`) and the values that the library draws (`chosen`).
+
+## Sign-off cells
+
+A transistor finger cannot pass the full DRC alone, because its body has no tap, and a ring or pocket alone holds no device for LVS. So the sign-off lists the smallest cells that are clean, each a finger in its own ring:
+
+| Cell | Contents |
+|---|---|
+| `nsw_ringed` | native NMOS switch in a p+ ring |
+| `nsw_pocket` | native NMOS switch in a deep-n-well pocket |
+| `psw_ringed` | PMOS switch in an n+ ring |
+| `dfb_ringed` | bias diode in an n+ ring |
+| `mim_unit` | one MiM unit |
+| `bleed_unit` | one bleed |
+
+The cells with transistors are extracted with resistance and capacitance. The MiM unit and the bleed are extracted with capacitance only, because Magic's resistance extraction can fail on a cell that holds no transistor.
+
+## Tests
+
+The Tcl tests run in Magic and end with a line `N passed, N failed`. They check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
