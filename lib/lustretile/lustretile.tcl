@@ -6,28 +6,13 @@ namespace eval lustretile {
 
     # least dimensions in um, thick-oxide rules where they differ
     variable rule [dict create \
-        grid            0.005 \
-        licon           0.17 \
-        licon_gate      0.055 \
-        diff_licon      0.06 \
-        diff_licon_side 0.04 \
-        tap_licon       0.12 \
-        li_width        0.17 \
-        li_licon        0.08 \
-        li_space        0.17 \
-        mcon            0.17 \
-        m1_width        0.14 \
-        m1_mcon         0.06 \
-        m1_mcon_side    0.03 \
-        m1_space        0.14 \
-        poly_space      0.21 \
-        poly_licon      0.08 \
-        poly_endcap     0.13 \
-        poly_diff       0.075 \
-        mv_diff_width   0.29 \
-        mv_diff_end     0.25 \
-        mv_diff_tap     0.37 \
-        npc_licon       0.10 \
+        licon        0.17 \
+        licon_gate   0.055 \
+        diff_licon   0.06 \
+        mcon         0.17 \
+        m1_space     0.14 \
+        poly_endcap  0.13 \
+        mv_diff_tap  0.37 \
     ]
 }
 

@@ -23,32 +23,31 @@ proc lustretile::ring_params {proc params} {
     return $p
 }
 
-# P+ guard ring on the substrate or an isolated p-well
-proc lustretile::pring {params} {
-    set p [ring_params pring $params]
+# Draw a guard ring cell of either tap type
+proc lustretile::ring_cell {kind params} {
+    set p [ring_params ${kind}ring $params]
     dict with p {}
     if {$name eq ""} {
-        set name pring_[tag $w]x[tag $h]
+        set name ${kind}ring_[tag $w]x[tag $h]
     }
     begin $name
-    set port [ring_draw p $w $h $width]
+    set port [ring_draw $kind $w $h $width]
+    if {$kind eq "n"} {
+        set well [expr {$width + 0.33}]
+        rect nwell [expr {-$well}] [expr {-$well}] [expr {$w + $well}] [expr {$h + $well}]
+    }
     pin B m1 {*}$port
     return [finish $name {B} [dict create clear [list 0 0 $w $h] shapes [dict create B $port]]]
 }
 
+# P+ guard ring on the substrate or an isolated p-well
+proc lustretile::pring {params} {
+    return [ring_cell p $params]
+}
+
 # N+ guard ring with its n-well over the clear area
 proc lustretile::nring {params} {
-    set p [ring_params nring $params]
-    dict with p {}
-    if {$name eq ""} {
-        set name nring_[tag $w]x[tag $h]
-    }
-    begin $name
-    set port [ring_draw n $w $h $width]
-    set well [expr {$width + 0.33}]
-    rect nwell [expr {-$well}] [expr {-$well}] [expr {$w + $well}] [expr {$h + $well}]
-    pin B m1 {*}$port
-    return [finish $name {B} [dict create clear [list 0 0 $w $h] shapes [dict create B $port]]]
+    return [ring_cell n $params]
 }
 
 # Deep-n-well pocket with its n-well ring and the p+ ring of its isolated p-well

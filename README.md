@@ -69,4 +69,4 @@ The cells with transistors are extracted with resistance and capacitance. The Mi
 
 ## Tests
 
-The Tcl tests run in Magic and end with a line `N passed, N failed`. They check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
+The Tcl tests run in Magic and end with a line `N passed, N failed`. They check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
