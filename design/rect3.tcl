@@ -1,5 +1,5 @@
 # Sizes of the three-stage DFB rectifier
-# Starting values of the architecture's sizing table, written by hand until
+# Starting values of the architecture's sizing table, kept here until
 # sizing/size_stage.tcl generates this file.  Lengths and widths in um,
 # capacitors in pF, resistors in ohm.  A transistor's w is the width of
 # one finger.  The switches are drawn as two 2 um fingers around a shared
