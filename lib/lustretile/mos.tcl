@@ -92,6 +92,7 @@ proc lustretile::mos_draw {kind w l nf diode} {
     }
 
     # clear area that a ring must leave around the finger
+    # The gate contact must stay 0.235 um from a p+ tap (licon.9 with psdm).
     set tapspace [r mv_diff_tap]
     set keepout [list [expr {-$tapspace}] \
         [expr {min(-$tapspace, [lindex $sbus 1] - $m1space)}] \
