@@ -8,7 +8,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 LIBRARY := $(wildcard lib/lustretile/*.tcl)
 
-.PHONY: all cells netlists test test-tcl test-python signoff clean
+TCL_TESTS := $(wildcard tests/tcl/*.test)
+
+.PHONY: all cells netlists views test test-tcl test-python signoff clean
 
 all: cells netlists
 
@@ -23,10 +25,19 @@ build/cells.tsv: $(LIBRARY) design/rect3.tcl scripts/cells.tcl
 netlists: $(LIBRARY) design/rect3.tcl scripts/netlists.tcl
 	$(TCLSH) scripts/netlists.tcl
 
+# Copy the rectifier schematics into the committed views
+views: netlists
+	mkdir -p views
+	cp build/spice/rect3.spice build/spice/base3.spice views/
+
 test: all test-tcl test-python signoff
 
 test-tcl: all
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/tcl/all.tcl
+	@for test in $(TCL_TESTS); do \
+		echo "tclsh $$test"; \
+		$(TCLSH) $$test || exit 1; \
+	done
 
 test-python: all
 	$(PYTHON) -m pytest -q tests/python

@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases, and the project has simulated none of them yet. A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -55,15 +55,15 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Every capacitor is counted. The hold capacitors and CL sit beside the chain, and the bounding box is budgeted at 10,000 to 15,000 um2.
      - ``make test`` compares the area that the procedures report for every leaf cell with KLayout's measure of its GDS (``checks/gds_area.py``). The area row of ``rect3`` comes with the tiling (part 3) and is not built yet.
    * - S1
-     - At +5 dBm the MiM capacitors hold 6 to 8 V (about 6.7 V on C1 and C2 of stage 3, about 8 V on CL). The kit's device documentation, as cited in the second review, gives cap_mim_m3_1 a range of 0 to 5 V. No bench or row checks capacitor voltage.
+     - With every stage fed in parallel from RFP and RFN, stage k's capacitors hold about k - 1/2 stage voltages and CL holds VOUT. At +5 dBm into 100 kOhm stage 3's C3 held 7.45 V at tt and 7.98 V at ss and 125 C, and CL held 8.46 V (about 10 V into an open load), against the 0 to 5.0 V that the SKY130 device documentation (MiM Capacitor, operating voltages) gives. No row checked capacitor voltage.
      - serious
-     - The stress bench will report the peak voltage across every capacitor against the kit's rating. Where the rating is exceeded, the capacitor arrays use DC-balanced series units or a capacitor of higher rating, and the area is budgeted again.
-     - Not built yet, and the voltages are not yet confirmed by simulation. The stress bench (part 5) adds the report. The case is listed under the stress bench's row of the open-items list.
+     - The capacitors are rail-referenced. Stage k's capacitors hang from stage k-1's switch nodes and each hold capacitor sits between consecutive rails, so every capacitor holds about one stage voltage. The locked row ``vcap_max`` holds every capacitor to 5.0 V into every load.
+     - The generated ``rect3`` and ``base3`` schematics are rail-referenced, and ``tests/tcl/netlist.test`` holds every capacitor's plates to the planned nets for two and six stages. Smoke runs of the ``rect3`` schematic at tt and 27 C (``doc/sizing.md``) gave 1.36 V on the largest capacitor at 1.1 V a pin, 1.28 stage voltages, and 3.51 V, 4.23 V and 4.32 V at +5 dBm into 100 kOhm, 1 MOhm and an open load, each on stage 2's C3. The ``vcap_max`` row at every corner waits for the stress bench and stands in the open-items list.
    * - S2
-     - The binding 5.5 V stress limit is held only at 100 kOhm. The 1 MOhm rows are stretch rows and the open load is not measured, although the plan's own figure is 5.1 V at +4 dBm into 1 MOhm with 4 um switches, which is about 5.7 V at +5 dBm.
+     - The 5.5 V stress limit bound only at 100 kOhm. At +5 dBm and tt with parallel feed the worst VGD was 4.49 V into 100 kOhm, 5.01 V into 1 MOhm and 5.04 V into an open load, because the amplitude sets the stress, about 2.1 times the amplitude a pin on a stage-1 PMOS switch.
      - serious
-     - The project's own configuration adds binding 5.5 V rows for 1 MOhm at every corner, and for the open load, whose bench now runs only in the full form, once it has a short form that fits the CI budget. If sizing cannot meet them, an output limiter set above the 100 kOhm operating voltage is planned.
-     - Not built yet. The rows come with the stress bench (part 5). The case is listed under the stress and open-load bench rows of the open-items list.
+     - The locked rows ``vgs_max`` and ``vds_max`` run at 100 kOhm, 1 MOhm and 1 TOhm, with the peak over the whole transient from rest. The margin is won at the input with an amplitude limiter across the RF pins, whose loss counts in PCE and PR #1.
+     - Smoke runs of the rail-referenced ``rect3`` schematic at tt and 27 C from rest (``doc/sizing.md``), interpolated to +5 dBm, gave a worst VGD of 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, each on stage 1's MP2. So the schematic misses the light-load rows at tt without the limiter. The stress bench and the limiter are not built yet and stand in the open-items list.
    * - S3
      - Sign-off extracted capacitance only, although R and C extraction is required. A local interconnect of 50 Ohm on each of the six switch nodes loses about 25 uW, so a reported PCE of 32% could really be 29.5%.
      - serious

@@ -31,18 +31,25 @@ proc lustretile::netlist::finger {kind name params} {
 }
 
 # Schematic subcircuit of a bleed, one device line per segment
-# The model's third pin is the substrate under the resistor, tied here to
-# ground.  Left as a net of its own, it floats and ngspice finds no
-# operating point.
-proc lustretile::netlist::bleed {name params} {
+# The model's third pin is the substrate under the resistor.  A lone
+# bleed ties it to ground, because left as a net of its own it floats
+# and ngspice finds no operating point.  Given a body port, the bleed
+# takes it as a third pin.
+proc lustretile::netlist::bleed {name params {body ""}} {
     set plan [lustretile::bleed_plan [dict merge $params [dict create name $name]]]
     set segments [dict get $plan segments]
     set l [format %g [dict get $plan l]]
-    set lines [list ".subckt $name P N"]
+    if {$body eq ""} {
+        set lines [list ".subckt $name P N"]
+        set substrate 0
+    } else {
+        set lines [list ".subckt $name P N $body"]
+        set substrate $body
+    }
     for {set i 1} {$i <= $segments} {incr i} {
         set from [expr {$i == 1 ? "P" : "n[expr {$i - 1}]"}]
         set to [expr {$i == $segments ? "N" : "n$i"}]
-        lappend lines "XR$i $from $to 0 sky130_fd_pr__res_xhigh_po_0p35 L=$l"
+        lappend lines "XR$i $from $to $substrate sky130_fd_pr__res_xhigh_po_0p35 L=$l"
     }
     lappend lines ".ends $name"
     return [join $lines \n]
@@ -86,6 +93,145 @@ proc lustretile::netlist::cell {entry} {
     }
 }
 
+# Subcircuit of a bleed as one device of its summed length
+# netgen merges the drawn segments in series into this one device.  The
+# kit's body resistor is a behavioural element that costs about as much
+# to load as a transistor, so the single device simulates about eight
+# times faster than twenty segments.  It lacks the heads of the inner
+# segments, about 0.4% of the bleed.
+proc lustretile::netlist::bleed_merged {name params} {
+    set plan [lustretile::bleed_plan [dict create name $name r [dict get $params r_ohm]]]
+    set l [format %.3f [expr {[dict get $plan segments] * [dict get $plan l]}]]
+    return [list ".subckt $name P N B" \
+        "XR1 P N B sky130_fd_pr__res_xhigh_po_0p35 L=[num $l]" \
+        ".ends $name"]
+}
+
+# Device lines of one transistor, one line a finger
+proc lustretile::netlist::mos {instance nets kind params} {
+    variable fingers
+    set device [dict get $fingers $kind]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [dict get $params nf]
+    lustretile::mos_check netlist $device $w $l $nf
+    set area [lustretile::mos_junctions $w $l $nf]
+    set sizes "W=[num $w] L=[num $l]"
+    foreach key {ad as pd ps} {
+        append sizes " [string toupper $key]=[format %.4g [dict get $area $key]]"
+    }
+    set lines {}
+    for {set j 1} {$j <= $nf} {incr j} {
+        lappend lines "X${instance}_$j $nets sky130_fd_pr__$device $sizes"
+    }
+    return $lines
+}
+
+# Device lines of one MiM capacitor, one line a unit, top plate first
+proc lustretile::netlist::mim_lines {instance top bottom params} {
+    set plan [lustretile::mim_plan netlist $params]
+    set side [num [dict get $plan side]]
+    set lines {}
+    for {set j 1} {$j <= [dict get $plan units]} {incr j} {
+        lappend lines "X${instance}_$j $top $bottom sky130_fd_pr__cap_mim_m3_1 W=$side L=$side"
+    }
+    return $lines
+}
+
+# Subcircuit of one stage
+# Stage k takes P and N from stage k-1's switch nodes, so every
+# capacitor holds about one stage voltage.  The baseline gates each PMOS
+# switch from the opposite switch node and has no bias network.
+proc lustretile::netlist::stage {name style chosen} {
+    set mn [dict get $chosen switch_n]
+    set mp [dict get $chosen switch_p]
+    set lines {}
+    if {$style eq "dfb"} {
+        lappend lines ".subckt $name P N lo hi a b VSS"
+    } else {
+        lappend lines ".subckt $name P N lo hi a b"
+    }
+
+    # switches
+    lappend lines {*}[mos MN1 "a b lo lo" nsw $mn]
+    lappend lines {*}[mos MN2 "b a lo lo" nsw $mn]
+    if {$style eq "dfb"} {
+        lappend lines {*}[mos MP1 "a g1 hi hi" psw $mp]
+        lappend lines {*}[mos MP2 "b g2 hi hi" psw $mp]
+    } else {
+        lappend lines {*}[mos MP1 "a b hi hi" psw $mp]
+        lappend lines {*}[mos MP2 "b a hi hi" psw $mp]
+    }
+
+    # coupling capacitors
+    lappend lines {*}[mim_lines C1 a P [dict get $chosen couple]]
+    lappend lines {*}[mim_lines C2 b N [dict get $chosen couple]]
+
+    # bias diodes, capacitors and bleeds
+    if {$style eq "dfb"} {
+        set diode [dict get $chosen diode]
+        lappend lines {*}[mos D1 "g1 g1 hi hi" dfb $diode]
+        lappend lines {*}[mos D2 "g2 g2 hi hi" dfb $diode]
+        lappend lines {*}[mim_lines C3 g1 N [dict get $chosen bias]]
+        lappend lines {*}[mim_lines C4 g2 P [dict get $chosen bias]]
+        lappend lines "XB1 g1 lo VSS ${name}_bleed"
+        lappend lines "XB2 g2 lo VSS ${name}_bleed"
+    }
+    lappend lines ".ends $name"
+    return $lines
+}
+
+# Schematic of an N-stage rectifier, DFB or baseline
+# Rail hi(k) is stage k's output and stage k+1's low rail.  Each rail's
+# hold capacitor sits between hi(k) and lo(k), the last one being CL on
+# VOUT, so the chain filters VOUT against VSS in series.
+proc lustretile::netlist::rectifier {name sizes style} {
+    if {$style ni {dfb base}} {
+        error "netlist: unknown rectifier style '$style'"
+    }
+    set stages [lustretile::stage_count netlist $sizes]
+    set chosen [dict get $sizes chosen]
+    set stage ${name}_stage
+
+    # subcircuits
+    set lines {}
+    if {$style eq "dfb"} {
+        lappend lines {*}[bleed_merged ${stage}_bleed [dict get $chosen bleed]] ""
+    }
+    lappend lines {*}[stage $stage $style $chosen] ""
+
+    # stages in a stack
+    lappend lines ".subckt $name RFP RFN VOUT VSS"
+    set p RFP
+    set n RFN
+    set lo VSS
+    for {set k 1} {$k <= $stages} {incr k} {
+        set hi [expr {$k == $stages ? "VOUT" : "hi$k"}]
+        set call "X$k $p $n $lo $hi a$k b$k"
+        if {$style eq "dfb"} {
+            append call " VSS"
+        }
+        lappend lines "$call $stage"
+        set p a$k
+        set n b$k
+        set lo $hi
+    }
+
+    # hold capacitors and CL
+    set lo VSS
+    for {set k 1} {$k <= $stages} {incr k} {
+        set hi [expr {$k == $stages ? "VOUT" : "hi$k"}]
+        if {$k == $stages} {
+            lappend lines {*}[mim_lines CL $hi $lo [dict get $chosen load]]
+        } else {
+            lappend lines {*}[mim_lines CH$k $hi $lo [dict get $chosen hold]]
+        }
+        set lo $hi
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 # Write one SPICE file for a catalog entry
 proc lustretile::netlist::write {entry dir} {
     file mkdir $dir
@@ -95,6 +241,19 @@ proc lustretile::netlist::write {entry dir} {
     puts $channel "* $name"
     puts $channel "* Generated by scripts/netlists.tcl from design/rect3.tcl; do not edit.\n"
     puts $channel [cell $entry]
+    close $channel
+    return $path
+}
+
+# Write the schematic of a rectifier
+proc lustretile::netlist::write_rectifier {name sizes style dir} {
+    set text [rectifier $name $sizes $style]
+    file mkdir $dir
+    set path [file join $dir $name.spice]
+    set channel [open $path w]
+    puts $channel "* $name"
+    puts $channel "* Generated by scripts/netlists.tcl from design/rect3.tcl; do not edit.\n"
+    puts $channel $text
     close $channel
     return $path
 }

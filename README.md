@@ -1,13 +1,16 @@
 # lustretile
 
-lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells.
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the link budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), and prints each cell's area |
-| `make test` | builds, runs the Tcl tests in Magic and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
+| `make` | builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
+| `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
+| `make test` | builds, runs the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
+| `tclsh sizing/link_budget.tcl -distance 8` | prints the link budget of a tag at a distance, a path loss or a sensitivity (`doc/sizing.md`) |
+| `tclsh sizing/smoke.tcl -amplitude 1.1` | runs the `rect3` schematic once in ngspice and prints VOUT, PIN, PCE and the peak voltages (`doc/sizing.md`) |
 | `bash .ci/run` | installs the packages that the build and tests use, then runs `make test` |
 
 ## Tools
@@ -50,7 +53,19 @@ The bleed is a high-resistance poly resistor rather than a long-channel MOS devi
 
 ## Sizes
 
-`design/rect3.tcl` is the only place where sizes live. It returns a dict with the architecture's starting values (`hand`) and the values that the library draws (`chosen`).
+`design/rect3.tcl` is the only place where sizes live. It returns a dict with the architecture's starting values (`hand`) and the values that the library draws (`chosen`). Each capacitor is given by its value and its count of equal square MiM units, and `lustretile::mim_plan` sets the unit side from the kit's 2 fF/um2 over the capm grown by 0.15 um a side.
+
+## Schematics
+
+`lustretile::netlist::rectifier` writes the schematic of a chain of two to six stages from the size dict, with no call into the drawing code. `rect3` is the DFB chain and `base3` the baseline, whose PMOS switches are gated from the opposite switch node and which has no bias diodes, bias capacitors or bleeds. Both have the ports below, and both are committed in `views/` and compared with the built ones by sign-off.
+
+| Port | Role |
+|---|---|
+| RFP, RFN | differential RF input |
+| VOUT | rectified output, the top rail |
+| VSS | ground and substrate |
+
+Stage k is the subcircuit `rect3_stage` with the nets P, N, lo, hi, a and b. Its coupling and bias capacitors hang from stage k-1's switch nodes a and b (RFP and RFN for stage 1), and the hold capacitor of rail hi(k) sits between hi(k) and lo(k), the last one being CL on VOUT. Every capacitor is a set of `cap_mim_m3_1` units with the top plate first, every transistor a kit device repeated once a finger with its drawn junction areas, and every bleed one `res_xhigh_po_0p35` of the summed length of its drawn segments.
 
 ## Sign-off cells
 
@@ -69,4 +84,4 @@ The cells with transistors are extracted with resistance and capacitance. The Mi
 
 ## Tests
 
-The Tcl tests run in Magic and end with a line `N passed, N failed`. They check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, and run the smoke script against a fixture whose input power and voltages are known by hand, then briefly on `rect3`. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
