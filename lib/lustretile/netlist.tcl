@@ -31,25 +31,18 @@ proc lustretile::netlist::finger {kind name params} {
 }
 
 # Schematic subcircuit of a bleed, one device line per segment
-# The model's third pin is the substrate under the resistor.  A lone
-# bleed ties it to ground, because left as a net of its own it floats
-# and ngspice finds no operating point.  Given a body port, the bleed
-# takes it as a third pin.
-proc lustretile::netlist::bleed {name params {body ""}} {
+# The model's third pin is the substrate under the resistor, tied here to
+# ground.  Left as a net of its own, it floats and ngspice finds no
+# operating point.
+proc lustretile::netlist::bleed {name params} {
     set plan [lustretile::bleed_plan [dict merge $params [dict create name $name]]]
     set segments [dict get $plan segments]
     set l [format %g [dict get $plan l]]
-    if {$body eq ""} {
-        set lines [list ".subckt $name P N"]
-        set substrate 0
-    } else {
-        set lines [list ".subckt $name P N $body"]
-        set substrate $body
-    }
+    set lines [list ".subckt $name P N"]
     for {set i 1} {$i <= $segments} {incr i} {
         set from [expr {$i == 1 ? "P" : "n[expr {$i - 1}]"}]
         set to [expr {$i == $segments ? "N" : "n$i"}]
-        lappend lines "XR$i $from $to $substrate sky130_fd_pr__res_xhigh_po_0p35 L=$l"
+        lappend lines "XR$i $from $to 0 sky130_fd_pr__res_xhigh_po_0p35 L=$l"
     }
     lappend lines ".ends $name"
     return [join $lines \n]
@@ -95,10 +88,11 @@ proc lustretile::netlist::cell {entry} {
 
 # Subcircuit of a bleed as one device of its summed length
 # netgen merges the drawn segments in series into this one device.  The
-# kit's body resistor is a behavioural element that costs about as much
-# to load as a transistor, so the single device simulates about eight
-# times faster than twenty segments.  It lacks the heads of the inner
-# segments, about 0.4% of the bleed.
+# kit's body resistor is a behavioural element that is slow to load, and
+# over 0.3 us of rect3 twenty segments a bleed took 60 s of analysis
+# against 5.5 s for one device.  The one device reads 0.4% above the
+# segments at tt: the model trims 0.0592 um off each device's length, so
+# it keeps 19 trims as body (+0.83%) and lacks 38 inner heads (-0.43%).
 proc lustretile::netlist::bleed_merged {name params} {
     set plan [lustretile::bleed_plan [dict create name $name r [dict get $params r_ohm]]]
     set l [format %.3f [expr {[dict get $plan segments] * [dict get $plan l]}]]

@@ -7,11 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "spice" / "bleed_unit.spice"
+RECTIFIER = ROOT / "build" / "spice" / "rect3.spice"
 
 DECK = """* bleed resistance at tt
 .lib {lib} tt
 .include {netlist}
-X1 p 0 bleed_unit
+{call}
 V1 p 0 0.3
 .control
 op
@@ -28,20 +29,38 @@ def chosen_ohms():
     return float(result.stdout)
 
 
-def test_bleed_simulates_at_its_chosen_value(tmp_path):
-    assert NETLIST.is_file(), f"no schematic {NETLIST}: run make first"
+def simulate(folder, netlist, call):
+    assert netlist.is_file(), f"no schematic {netlist}: run make first"
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert library.is_file(), f"no model library {library}"
-    deck = tmp_path / "bleed.sp"
-    deck.write_text(DECK.format(lib=library, netlist=NETLIST))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    deck = folder / "bleed.sp"
+    deck.write_text(DECK.format(lib=library, netlist=netlist, call=call))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder, timeout=300)
     print(result.stdout[-2000:])
     assert result.returncode == 0, result.stderr
     match = re.search(r"-0\.3/i\(v1\)\s*=\s*([-+0-9.eE]+)", result.stdout)
     assert match, "ngspice printed no resistance"
-    ohms = float(match.group(1))
+    return float(match.group(1))
+
+
+def test_bleed_simulates_at_its_chosen_value(tmp_path):
+    ohms = simulate(tmp_path, NETLIST, "X1 p 0 bleed_unit")
     target = chosen_ohms()
     # A flat 2000 ohm per drawn square would land 30% high, and a lost
     # segment 5% low, so 1% separates them from a right sizing.
     assert abs(ohms - target) <= 0.01 * target, f"{ohms:.0f} ohm simulated against {target:.0f} ohm chosen"
+
+
+def test_rectifier_bleed_is_the_segments_with_their_trims_less_their_inner_heads(tmp_path):
+    (tmp_path / "unit").mkdir()
+    (tmp_path / "merged").mkdir()
+    segmented = simulate(tmp_path / "unit", NETLIST, "X1 p 0 bleed_unit")
+    merged = simulate(tmp_path / "merged", RECTIFIER, "X1 p 0 0 rect3_stage_bleed")
+    # The model's effective length is l - 0.0592 um a device, so the one
+    # device of 136.2 um keeps 19 * 0.0592 um more body than twenty of
+    # 6.81 um, +0.83%, and lacks 38 heads of 188.2 / (0.294 + 1.41) ohm,
+    # 4.2 kOhm or -0.42%: it reads about 0.41% higher.  Heads counted
+    # without the trim would read 0.4% low, and a lost segment 5% low.
+    excess = (merged - segmented) / segmented
+    assert 0.002 <= excess <= 0.007, f"{merged:.0f} ohm merged against {segmented:.0f} ohm in segments"
