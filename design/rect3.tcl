@@ -4,7 +4,7 @@
 # capacitors in pF, resistors in ohm.  A transistor's w is the width of
 # one finger.  The switches are drawn as two 2 um fingers around a shared
 # drain, which halves the drain junction on the RF node.  A capacitor is
-# drawn as equal square MiM units of 75 to 80 fF.
+# split into equal square MiM units of 75 to 80 fF.
 
 return {
     stages 3

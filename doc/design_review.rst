@@ -55,12 +55,12 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Every capacitor is counted. The hold capacitors and CL sit beside the chain, and the bounding box is budgeted at 10,000 to 15,000 um2.
      - ``make test`` compares the area that the procedures report for every leaf cell with KLayout's measure of its GDS (``checks/gds_area.py``). The area row of ``rect3`` comes with the tiling (part 3) and is not built yet.
    * - S1
-     - With every stage fed in parallel from RFP and RFN, stage k's capacitors hold about k - 1/2 stage voltages and CL holds VOUT. At +5 dBm into 100 kOhm stage 3's C3 held 7.45 V at tt and 7.98 V at ss and 125 C, and CL held 8.46 V (about 10 V into an open load), against the 0 to 5.0 V that the SKY130 device documentation (MiM Capacitor, operating voltages) gives. No row checked capacitor voltage.
+     - In the second review's schematic runs, with every stage fed in parallel from RFP and RFN, stage k's capacitors hold about k - 1/2 stage voltages and CL holds VOUT. At +5 dBm into 100 kOhm stage 3's C3 held 7.45 V at tt and 7.98 V at ss and 125 C, and CL held 8.46 V (about 10 V into an open load), against the 0 to 5.0 V that the SKY130 device documentation (MiM Capacitor, operating voltages) gives. No row checked capacitor voltage.
      - serious
      - The capacitors are rail-referenced. Stage k's capacitors hang from stage k-1's switch nodes and each hold capacitor sits between consecutive rails, so every capacitor holds about one stage voltage. The locked row ``vcap_max`` holds every capacitor to 5.0 V into every load.
      - The generated ``rect3`` and ``base3`` schematics are rail-referenced, and ``tests/tcl/netlist.test`` holds every capacitor's plates to the planned nets for two and six stages. Smoke runs of the ``rect3`` schematic at tt and 27 C (``doc/sizing.md``) gave 1.36 V on the largest capacitor at 1.1 V a pin, 1.28 stage voltages, and 3.51 V, 4.23 V and 4.32 V at +5 dBm into 100 kOhm, 1 MOhm and an open load, each on stage 2's C3. The ``vcap_max`` row at every corner waits for the stress bench and stands in the open-items list.
    * - S2
-     - The 5.5 V stress limit bound only at 100 kOhm. At +5 dBm and tt with parallel feed the worst VGD was 4.49 V into 100 kOhm, 5.01 V into 1 MOhm and 5.04 V into an open load, because the amplitude sets the stress, about 2.1 times the amplitude a pin on a stage-1 PMOS switch.
+     - The 5.5 V stress limit bound only at 100 kOhm. In the second review's runs at +5 dBm and tt with parallel feed, the worst VGD was 4.49 V into 100 kOhm, 5.01 V into 1 MOhm and 5.04 V into an open load, because the amplitude sets the stress, about 2.1 times the amplitude a pin on a stage-1 PMOS switch.
      - serious
      - The locked rows ``vgs_max`` and ``vds_max`` run at 100 kOhm, 1 MOhm and 1 TOhm, with the peak over the whole transient from rest. The margin is won at the input with an amplitude limiter across the RF pins, whose loss counts in PCE and PR #1.
      - Smoke runs of the rail-referenced ``rect3`` schematic at tt and 27 C from rest (``doc/sizing.md``), interpolated to +5 dBm, gave a worst VGD of 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, each on stage 1's MP2. So the schematic misses the light-load rows at tt without the limiter. The stress bench and the limiter are not built yet and stand in the open-items list.

@@ -78,7 +78,7 @@ Each figure below comes from one run of the `rect3` schematic with the kit's mod
 tclsh sizing/smoke.tcl -amplitude 1.1 -rload 100k
 ```
 
-with the amplitude and load of each row. A run takes about 40 to 50 s.
+with the amplitude and load of each row. A run took 40 to 55 s of wall time on this project's machine.
 
 | Amplitude | Load | VOUT | PIN | PCE | Largest capacitor voltage | Largest VGS or VGD | Largest VDS |
 |---|---|---|---|---|---|---|---|
