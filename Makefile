@@ -10,9 +10,21 @@ LIBRARY := $(wildcard lib/lustretile/*.tcl)
 
 TCL_TESTS := $(wildcard tests/tcl/*.test)
 
-.PHONY: all cells netlists views test test-tcl test-python signoff clean
+SIZING := sizing/size_stage.tcl sizing/stage_model.tcl sizing/ekv.tcl sizing/stage_plan.tcl sizing/devices.tcl
 
-all: cells netlists
+.PHONY: all sizes design cells netlists views test test-tcl test-python signoff clean
+
+all: sizes cells netlists
+
+# Size the stage from its loss budget; design/rect3.tcl is the committed copy
+sizes: build/sizing/rect3.tcl
+
+build/sizing/rect3.tcl: $(SIZING) $(LIBRARY)
+	mkdir -p build/sizing
+	$(TCLSH) sizing/size_stage.tcl -out $@
+
+design: sizes
+	cp build/sizing/rect3.tcl design/rect3.tcl
 
 cells: build/cells.tsv
 

@@ -42,7 +42,7 @@ proc smoke::number {option value} {
 
 # Read a netlist into its subcircuits
 # Each subcircuit holds its ports and its instance lines as
-# {name nets model}.  Lines of other elements are skipped.
+# {name nets model parameters}.  Lines of other elements are skipped.
 proc smoke::parse {path} {
     if {![file isfile $path]} {
         error "smoke: no netlist $path"
@@ -96,17 +96,19 @@ proc smoke::parse {path} {
                 continue
             }
             set nodes {}
+            set params {}
             foreach word [lrange $words 1 end] {
-                if {[string first = $word] >= 0} {
-                    break
+                if {[string first = $word] >= 0 || $params ne {}} {
+                    lappend params $word
+                } else {
+                    lappend nodes $word
                 }
-                lappend nodes $word
             }
             if {[llength $nodes] < 2} {
                 error "smoke: instance line with no model: '$line'"
             }
             dict with circuits $current {
-                lappend instances [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+                lappend instances [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params]
             }
         }
     }
@@ -117,8 +119,9 @@ proc smoke::parse {path} {
 }
 
 # List the kit devices under a cell with their nets as ngspice names them
-# A net is the parent's net for a port, else the instance path and its
-# own name joined by dots, as ngspice flattens subcircuits.
+# Each is {path model nets parameters}.  A net is the parent's net for a
+# port, else the instance path and its own name joined by dots, as
+# ngspice flattens subcircuits.
 proc smoke::devices {circuits cell path nets} {
     if {![dict exists $circuits $cell]} {
         error "smoke: no subcircuit $cell"
@@ -133,7 +136,7 @@ proc smoke::devices {circuits cell path nets} {
     }
     set found {}
     foreach instance [dict get $circuits $cell instances] {
-        lassign $instance name pins model
+        lassign $instance name pins model params
         set name [string tolower $name]
         set resolved {}
         foreach pin $pins {
@@ -147,7 +150,7 @@ proc smoke::devices {circuits cell path nets} {
             }
         }
         if {[string match sky130_fd_pr__* $model]} {
-            lappend found [list $path.$name $model $resolved]
+            lappend found [list $path.$name $model $resolved $params]
         } else {
             lappend found {*}[devices $circuits $model $path.$name $resolved]
         }
@@ -227,8 +230,10 @@ proc smoke::deck {options watch} {
         dict for {pair name} $list {
             incr index
             lassign $pair a b
-            lappend body "let peak$index = vecmax(abs([probe $a] - [probe $b]))"
-            lappend body "echo pair $kind $name $a $b \$&peak$index"
+            lappend body "let span$index = abs([probe $a] - [probe $b])"
+            lappend body "let peak$index = vecmax(span$index)"
+            lappend body "meas tran settled$index max span$index from=$from to=${-stop}"
+            lappend body "echo pair $kind $name $a $b \$&peak$index \$&settled$index"
             foreach node $pair {
                 if {$node ne "0"} {
                     lappend saved v($node)
@@ -303,12 +308,15 @@ proc smoke::figures {output watch rload} {
                 dict set result $name $value
             }
             pair {
-                lassign $words - kind name a b value
-                if {[llength $words] != 6 || ![string is double -strict $value]} {
+                lassign $words - kind name a b value settled
+                if {[llength $words] != 7 || ![string is double -strict $value] || ![string is double -strict $settled]} {
                     error "smoke: unreadable line '$line'"
                 }
                 if {![dict exists $result $kind] || $value > [lindex [dict get $result $kind] 0]} {
                     dict set result $kind [list $value $name $a $b]
+                }
+                if {![dict exists $result settled_$kind] || $settled > [lindex [dict get $result settled_$kind] 0]} {
+                    dict set result settled_$kind [list $settled $name $a $b]
                 }
                 dict incr result ${kind}_pairs
             }
@@ -400,6 +408,8 @@ proc smoke::report {result} {
     foreach {kind label} {vcap "largest capacitor voltage" vgs "largest |VGS| or |VGD|" vds "largest |VDS|"} {
         lassign [dict get $result $kind] value name a b
         lappend lines [format "%-26s %10.4f V  %s (%s to %s)" $label $value $name $a $b]
+        lassign [dict get $result settled_$kind] value name a b
+        lappend lines [format "%-26s %10.4f V  %s (%s to %s)" "  settled" $value $name $a $b]
     }
     lappend lines [format "%-26s %10.1f s" "wall time" [dict get $result seconds]]
     return [join $lines \n]

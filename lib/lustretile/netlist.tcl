@@ -90,9 +90,10 @@ proc lustretile::netlist::cell {entry} {
 # netgen merges the drawn segments in series into this one device.  The
 # kit's body resistor is a behavioural element that is slow to load, and
 # over 0.3 us of rect3 twenty segments a bleed took 60 s of analysis
-# against 5.5 s for one device.  The one device reads 0.4% above the
-# segments at tt: the model trims 0.0592 um off each device's length, so
-# it keeps 19 trims as body (+0.83%) and lacks 38 inner heads (-0.43%).
+# against 5.5 s for one device.  The one device reads a little above the
+# segments at tt (0.32% at 1.5 MOhm): the model trims 0.0592 um off each
+# device's length, so it keeps every trim but one as body and lacks the
+# heads of the inner segment ends.
 proc lustretile::netlist::bleed_merged {name params} {
     set plan [lustretile::bleed_plan [dict create name $name r [dict get $params r_ohm]]]
     set l [format %.3f [expr {[dict get $plan segments] * [dict get $plan l]}]]

@@ -57,10 +57,11 @@ def test_rectifier_bleed_is_the_segments_with_their_trims_less_their_inner_heads
     (tmp_path / "merged").mkdir()
     segmented = simulate(tmp_path / "unit", NETLIST, "X1 p 0 bleed_unit")
     merged = simulate(tmp_path / "merged", RECTIFIER, "X1 p 0 0 rect3_stage_bleed")
-    # The model's effective length is l - 0.0592 um a device, so the one
-    # device of 136.2 um keeps 19 * 0.0592 um more body than twenty of
-    # 6.81 um, +0.83%, and lacks 38 heads of 188.2 / (0.294 + 1.41) ohm,
-    # 4.2 kOhm or -0.42%: it reads about 0.41% higher.  Heads counted
-    # without the trim would read 0.4% low, and a lost segment 5% low.
+    # The model's effective length is l - 0.0592 um a device, so at
+    # 1.5 MOhm the one device of 204.0 um keeps 22 * 0.0592 um more body
+    # than twenty-three of 8.87 um, +0.64%, and lacks 44 heads of
+    # 188.2 / (0.294 + 1.41) ohm, 4.9 kOhm or -0.32%: it reads about
+    # 0.32% higher.  Heads counted without the trim would read 0.3% low,
+    # and a lost segment 4% low.
     excess = (merged - segmented) / segmented
     assert 0.002 <= excess <= 0.007, f"{merged:.0f} ohm merged against {segmented:.0f} ohm in segments"

@@ -94,35 +94,35 @@ test netlist-call {a call with the wrong pin count is refused} -body {
 
 test netlist-names {inner nets take the names that ngspice gives them} -body {
     smoke::devices [smoke::parse $fixture] nested xdut {rfp rfn vout 0}
-} -result {{xdut.x1.xc1 sky130_fd_pr__cap_mim_m3_1 {rfp xdut.x1.mid}} {xdut.x1.xc2 sky130_fd_pr__cap_mim_m3_1 {xdut.x1.mid xdut.top}} {xdut.x2.xc1 sky130_fd_pr__cap_mim_m3_1 {xdut.top xdut.x2.mid}} {xdut.x2.xc2 sky130_fd_pr__cap_mim_m3_1 {xdut.x2.mid 0}}}
+} -result {{xdut.x1.xc1 sky130_fd_pr__cap_mim_m3_1 {rfp xdut.x1.mid} {W=5 L=5}} {xdut.x1.xc2 sky130_fd_pr__cap_mim_m3_1 {xdut.x1.mid xdut.top} {W=5 L=5}} {xdut.x2.xc1 sky130_fd_pr__cap_mim_m3_1 {xdut.top xdut.x2.mid} {W=5 L=5}} {xdut.x2.xc2 sky130_fd_pr__cap_mim_m3_1 {xdut.x2.mid 0} {W=5 L=5}}}
 
 # Pairs and their peaks
 set twopairs [dict create vcap {{a b} xc1 {c d} xc2}]
 
-test peak-order {the larger peak wins in either order} -body {
-    set first [smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0\npair vcap xc2 c d 3.0" $twopairs 1e5]
-    set second [smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc2 c d 3.0\npair vcap xc1 a b 2.0" $twopairs 1e5]
-    list [dict get $first vcap] [dict get $second vcap]
-} -result {{3.0 xc2 c d} {3.0 xc2 c d}}
+test peak-order {the larger peak and the larger settled peak win in either order} -body {
+    set first [smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0 1.5\npair vcap xc2 c d 3.0 0.5" $twopairs 1e5]
+    set second [smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc2 c d 3.0 0.5\npair vcap xc1 a b 2.0 1.5" $twopairs 1e5]
+    list [dict get $first vcap] [dict get $second vcap] [dict get $first settled_vcap] [dict get $second settled_vcap]
+} -result {{3.0 xc2 c d} {3.0 xc2 c d} {1.5 xc1 a b} {1.5 xc1 a b}}
 
 test peak-missing {a pair that ngspice did not print fails} -body {
-    smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0" $twopairs 1e5
+    smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0 1.5" $twopairs 1e5
 } -returnCodes error -result {smoke: ngspice printed 1 of 2 vcap pairs}
 
 test peak-garbled {a pair with no number fails} -body {
-    smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b\npair vcap xc2 c d 3.0" $twopairs 1e5
+    smoke::figures "figure pin_w 1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b\npair vcap xc2 c d 3.0 0.5" $twopairs 1e5
 } -returnCodes error -result {smoke: unreadable line 'pair vcap xc1 a b'}
 
 test figure-missing {a run with no output power fails} -body {
-    smoke::figures "figure pin_w 1e-3\nfigure vout_half_v 1\npair vcap xc1 a b 2.0\npair vcap xc2 c d 3.0" $twopairs 1e5
+    smoke::figures "figure pin_w 1e-3\nfigure vout_half_v 1\npair vcap xc1 a b 2.0 1.5\npair vcap xc2 c d 3.0 0.5" $twopairs 1e5
 } -returnCodes error -result {smoke: ngspice printed no vout_v}
 
 test figure-sign {power flowing out of the pins fails} -body {
-    smoke::figures "figure pin_w -1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0\npair vcap xc2 c d 3.0" $twopairs 1e5
+    smoke::figures "figure pin_w -1e-3\nfigure vout_v 1\nfigure vout_half_v 1\npair vcap xc1 a b 2.0 1.5\npair vcap xc2 c d 3.0 0.5" $twopairs 1e5
 } -returnCodes error -result {smoke: the power into the pins is not positive: -1e-3 W}
 
 test figure-pce {PCE is VOUT squared over the load and PIN} -body {
-    set result [smoke::figures "figure pin_w 1e-3\nfigure vout_v 2\nfigure vout_half_v 2\npair vcap xc1 a b 2.0\npair vcap xc2 c d 3.0" $twopairs 1e5]
+    set result [smoke::figures "figure pin_w 1e-3\nfigure vout_v 2\nfigure vout_half_v 2\npair vcap xc1 a b 2.0 1.5\npair vcap xc2 c d 3.0 0.5" $twopairs 1e5]
     list [format %.3f [dict get $result pce_pct]] [format %.3f [dict get $result pin_dbm]]
 } -result {4.000 0.000}
 
@@ -141,8 +141,9 @@ test hand-fixture {a resistor across the pins reads its hand values} -body {
         [close_to [dict get $result pce_pct] 1.0 0.005] \
         [close_to [lindex [dict get $result vcap] 0] 1.0 0.005] \
         [close_to [lindex [dict get $result vgs] 0] 2.0 0.005] \
-        [close_to [lindex [dict get $result vds] 0] 1.0 0.005]
-} -result {ok ok ok ok ok}
+        [close_to [lindex [dict get $result vds] 0] 1.0 0.005] \
+        [close_to [lindex [dict get $result settled_vgs] 0] 2.0 0.005]
+} -result {ok ok ok ok ok ok}
 
 # Rectifier schematic
 # A short run proves that the schematic simulates and that every

@@ -1,16 +1,22 @@
 # lustretile
 
-lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the link budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the link budget, the stage sizing from a loss budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
+| `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
+| `make design` | copies the generated size dict into `design/rect3.tcl`, the committed copy that the cells and netlists read |
 | `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
 | `make test` | builds, runs the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
 | `tclsh sizing/link_budget.tcl -distance 8` | prints the link budget of a tag at a distance, a path loss or a sensitivity (`doc/sizing.md`) |
 | `tclsh sizing/smoke.tcl -amplitude 1.1` | runs the `rect3` schematic once in ngspice and prints VOUT, PIN, PCE and the peak voltages (`doc/sizing.md`) |
+| `tclsh sizing/device_fit.tcl` | fits the switch devices of every corner to the model that the sizing uses and rewrites `sizing/devices.tcl` (about 5 minutes) |
+| `tclsh sizing/loss_split.tcl -amplitude 1.1` | runs the `rect3` schematic once and prints the power that every device takes, grouped into the terms of the loss budget |
+| `tclsh sizing/second_opinion.tcl` | compares the loss budget and the stress estimate with ngspice at tt, term by term |
+| `tclsh sizing/width_study.tcl -widths "2/6 3/10 4/14"` | runs the width study at four corners with and without a limiter, outside CI (about an hour) |
+| `tclsh sizing/bleed_settle.tcl` | runs the lowest PIN of the sweep for 20 us at four corners and prints how long the bias takes to settle |
 | `bash .ci/run` | installs the packages that the build and tests use, then runs `make test` |
 
 ## Tools
@@ -84,4 +90,4 @@ The cells with transistors are extracted with resistance and capacitance. The Mi
 
 ## Tests
 
-The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic. The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule and the model's power balance by hand, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
