@@ -38,16 +38,7 @@ namespace eval settle {
 proc settle::options {arguments} {
     variable defaults
     variable spacing
-    if {[llength $arguments] % 2} {
-        error "bleed_settle: option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "bleed_settle: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [smoke::merge bleed_settle $defaults $arguments]
     study::check_corners bleed_settle [dict get $options -corners]
     study::check_jobs bleed_settle [dict get $options -jobs]
 
@@ -427,7 +418,8 @@ proc settle::main {arguments} {
     }
     study::say "bleed_settle: netlist $netlist, [expr {[llength [dict get $options -corners]] / 2}] corners of [format %g [dict get $options -stop]] s"
 
-    # search and run the corners
+    # search and run the corners, with the slot count set first
+    set study::jobs [dict get $options -jobs]
     study::spawn 1 [list settle::part search [list settle::plan_task $netlist $options]]
     study::drain [dict get $options -jobs]
     if {[dict exists $errors search]} {

@@ -197,30 +197,8 @@ proc losses::figures {output count} {
 # Check the options and run once
 proc losses::run {arguments} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        error "losses: option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "losses: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
-    foreach key {-amplitude -frequency -rload -stop -step} {
-        dict set options $key [smoke::number $key [dict get $options $key]]
-    }
-    set cycles [dict get $options -cycles]
-    if {![string is integer -strict $cycles] || $cycles < 1} {
-        error "losses: -cycles must be a whole number of at least 1, not '$cycles'"
-    }
-    if {[dict get $options -corner] ni $smoke::corners} {
-        error "losses: unknown corner '[dict get $options -corner]', not one of $smoke::corners"
-    }
+    set options [smoke::settings losses $defaults $arguments]
     set temp [dict get $options -temp]
-    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
-        error "losses: -temp must be a number from -55 to 150, not '$temp'"
-    }
 
     # flatten the cell
     set circuits [smoke::parse [dict get $options -netlist]]

@@ -124,16 +124,7 @@ proc opinion::report {drive} {
 # Compare every drive and say whether every row passed
 proc opinion::main {arguments} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        error "opinion: option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "opinion: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [smoke::merge opinion $defaults $arguments]
     if {[llength [dict get $options -drives]] % 2 || [llength [dict get $options -drives]] == 0} {
         error "opinion: -drives must list pairs of amplitude and load"
     }

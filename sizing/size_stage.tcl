@@ -434,6 +434,7 @@ proc stage::text {result plan options} {
     foreach key {amplitude vgs vgs_settled vcap} {
         lappend lines [format "        %-10s %s" $key [figure [dict get $stress $key]]]
     }
+    lappend lines [format "        %-10s %s" vgs_ratio [figure [expr {[dict get $stress vgs] / [dict get $stress amplitude]}]]]
     lappend lines "        vgs_at \{[dict get $stress vgs_at]\}"
     lappend lines "        vcap_at \{[dict get $stress vcap_at]\}"
     lappend lines "        passes [dict get $result passes]"

@@ -346,34 +346,46 @@ proc smoke::figures {output watch rload} {
     return $result
 }
 
-# Check the options and run once
-proc smoke::run {arguments} {
-    variable defaults
-    variable corners
+# Merge command-line options into their defaults
+proc smoke::merge {tool defaults arguments} {
     if {[llength $arguments] % 2} {
-        error "smoke: option [lindex $arguments end] has no value"
+        error "$tool: option [lindex $arguments end] has no value"
     }
     set options $defaults
     foreach {key value} $arguments {
         if {![dict exists $defaults $key]} {
-            error "smoke: unknown option '$key'"
+            error "$tool: unknown option '$key'"
         }
         dict set options $key $value
     }
+    return $options
+}
+
+# Check the options of one run
+proc smoke::settings {tool defaults arguments} {
+    variable corners
+    set options [merge $tool $defaults $arguments]
     foreach key {-amplitude -frequency -rload -stop -step} {
         dict set options $key [number $key [dict get $options $key]]
     }
     set cycles [dict get $options -cycles]
     if {![string is integer -strict $cycles] || $cycles < 1} {
-        error "smoke: -cycles must be a whole number of at least 1, not '$cycles'"
+        error "$tool: -cycles must be a whole number of at least 1, not '$cycles'"
     }
     if {[dict get $options -corner] ni $corners} {
-        error "smoke: unknown corner '[dict get $options -corner]', not one of $corners"
+        error "$tool: unknown corner '[dict get $options -corner]', not one of $corners"
     }
     set temp [dict get $options -temp]
     if {![string is double -strict $temp] || $temp < -55 || $temp > 150} {
-        error "smoke: -temp must be a number from -55 to 150, not '$temp'"
+        error "$tool: -temp must be a number from -55 to 150, not '$temp'"
     }
+    return $options
+}
+
+# Check the options and run once
+proc smoke::run {arguments} {
+    variable defaults
+    set options [settings smoke $defaults $arguments]
 
     # flatten the cell and write the deck
     set circuits [parse [dict get $options -netlist]]

@@ -246,19 +246,10 @@ proc model::solve {chain amplitude frequency rload {start {}}} {
     variable tolerance
     set stages [dict get $chain stages]
     set h [expr {1.0 / $frequency / $steps}]
-    set half [expr {$steps / 2}]
-    set pi [expr {acos(-1.0)}]
     set c1 [dict get $chain c1]
-    set c3 [dict get $chain c3]
-    set ca [dict get $chain ca]
-    set cg [dict get $chain cg]
-    set r [dict get $chain r]
 
     # source and starting state
-    set drive {}
-    for {set i 0} {$i < $steps} {incr i} {
-        lappend drive [expr {$amplitude * sin(2.0 * $pi * $i / $steps)}]
-    }
+    set drive [source_wave $amplitude $steps]
     if {$start ne {}} {
         set rails [dict get $start rails]
         set wave_a [dict get $start wave_a]
@@ -363,6 +354,15 @@ proc model::solve {chain amplitude frequency rload {start {}}} {
     error "model: no periodic state after $cycles cycles at [format %.3f $amplitude] V a pin (last change [format %.2g $change] V)"
 }
 
+# One cycle of the source on RFP
+proc model::source_wave {amplitude steps} {
+    set pi [expr {acos(-1.0)}]
+    set drive {}
+    for {set i 0} {$i < $steps} {incr i} {
+        lappend drive [expr {$amplitude * sin(2.0 * $pi * $i / $steps)}]
+    }
+    return $drive
+}
 
 # Peaks from rest with the source switched on at full amplitude
 # The rails charge through the series chain of hold capacitors, each
@@ -373,11 +373,7 @@ proc model::startup {chain amplitude frequency rload count} {
     set stages [dict get $chain stages]
     set hold [dict get $chain hold]
     set h [expr {1.0 / $frequency / $steps}]
-    set pi [expr {acos(-1.0)}]
-    set drive {}
-    for {set i 0} {$i < $steps} {incr i} {
-        lappend drive [expr {$amplitude * sin(2.0 * $pi * $i / $steps)}]
-    }
+    set drive [source_wave $amplitude $steps]
     set rails [lrepeat [expr {$stages + 1}] 0.0]
     set wave_a [lrepeat $stages [lrepeat $steps 0.0]]
     set wave_g $wave_a

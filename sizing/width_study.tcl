@@ -76,16 +76,7 @@ proc study::options {arguments} {
     variable defaults
     variable limiters
     variable width_range
-    if {[llength $arguments] % 2} {
-        error "width_study: option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "width_study: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [smoke::merge width_study $defaults $arguments]
 
     # check the widths
     lassign $width_range least most
@@ -776,6 +767,8 @@ proc study::main {arguments} {
     close $channel
 
     # start every part of every case
+    # set the slot count before the first task queues a run
+    set study::jobs [dict get $settings -jobs]
     set cases {}
     set order 0
     foreach limiter [dict get $settings -limiter] {
