@@ -19,8 +19,8 @@ return {
         bleed    {r_ohm 1.5e+06}
     }
     chosen {
-        switch_n {w 1.5 l 0.9 nf 2}
-        switch_p {w 5 l 0.5 nf 2}
+        switch_n {w 2 l 0.9 nf 2}
+        switch_p {w 7 l 0.5 nf 2}
         diode    {w 1 l 0.5 nf 1}
         couple   {c_pf 0.8 units 10}
         bias     {c_pf 0.3 units 4}
@@ -45,6 +45,7 @@ return {
         vgs        5.46
         vgs_settled 5.46
         vcap       4.23
+        vgs_ratio  1.97
         vgs_at {stage 1 MP1 VGD}
         vcap_at {stage 3 C3}
         passes 1

@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, and V2 and V3 from the review of the stress stimulus and the stage-1 levers. They hold what the stage sizing measured on the schematic (Sizing, sections Stage sizing and Width study). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Only D1's drain junction pulls g1 down, so at low PIN the bias creeps for tens of microseconds and holds the state of an earlier, higher PIN. At 100 kOhm and 0.45 V per pin (about -13 dBm) PCE reads 25.0% at 1 us, 16.5% at 6 us and 12.8% at 16 us, still falling. At 1 MOhm and 0.38 V per pin VOUT is 1.23 V at 2 us and 0.84 V at 12 us. After a 1 us burst at +4.7 dBm and a drop to -13.8 dBm, VOUT is 0.92 V at 15 us and falling.
      - serious
      - Bleeds B1 and B2 give each gate node a DC balance. They are sized so that the bias settles within 2 us at the lowest PIN of the sweep at every corner. The sensitivity search runs from rest and after a +5 dBm burst, and reports the worse result.
-     - Not built yet. The sizing study (part 1) adds a 20 us run at the lowest PIN at all 15 corners, with and without the bleed. The sensitivity bench (part 5) adds the from-rest and after-burst pair.
+     - The 20 us runs at -20 dBm into 100 kOhm from rest at sf 27 C, ss -40 C, ss 125 C and ff -40 C (``sizing/bleed_settle.tcl``, Sizing, section Bleed) settle every bias within the run, but stages 2 and 3 take longer than 2 us, because their biases follow rails that the hold chain charges slowly at that drive. Three recorded attempts (1.5 MOhm, 0.75 MOhm, 1 pF hold capacitors) left it over 2 us, and it stands as a listed miss. The other eleven corners and the run without bleed were not made. The sensitivity bench (part 5) adds the from-rest and after-burst pair.
    * - 2
      - The old settle rule (two adjacent 20-cycle windows within 0.2%) accepts steps that still drift. At 1 MOhm and 0.45 V per pin it passes at 0.89 us on a 1.76 V overshoot, while VOUT is 0.93 V at 12 us. At 100 kOhm it accepts a PCE of 25.0% that settles at 12.8% or less.
      - serious
@@ -43,7 +43,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Sizing for least on-resistance moves the wrong way. With 8 um switches PCE_PEAK is 27.2% at tt_27, 24.9% at sf_27 and 25.7% at ss_m40 before extraction. About half the absorbed power goes into gate and junction charge, which grows with width (33.1% at 4 um, 27.2% at 8 um, 20.4% at 16 um).
      - serious
      - Widths are chosen for the least total loss at the worst corners, starting at 4 um. The stress rows stay in the loop, because narrower switches need more drive to reach +5 dBm.
-     - Not built yet. The sizing study (part 1) reports PCE_PEAK at sf_27 and ss_m40 against width, with the loss split.
+     - ``sizing/size_stage.tcl`` chooses the widths for the least modelled loss at sf_27 and ss_m40 with the stress in the loop, and the width study reports PCE_PEAK against width at sf_27, ss_m40, ss_125 and ff_m40 before extraction (Sizing, sections Stage sizing and Width study). The loss split in ngspice puts under 0.2% of PIN in gate and junction charge and 21% to 28% in reverse current, mostly in the native NMOS, so the NMOS is kept narrow and the PMOS made wide. The chosen 4 um NMOS and 14 um PMOS reach 42.2% at sf_27 and 47.4% at ss_m40.
    * - 7
      - At high PIN the crest of g1 forward-biases D1's drain junction, which is the emitter of a vertical PNP that the models do not hold. At 100 kOhm and +5.5 dBm, g1 - VOUT in stage 3 swings from -2.86 V to +0.96 V, and reaches +1.09 V at 1.6 V per pin.
      - minor
@@ -74,5 +74,25 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - serious
      - A row of the project's own configuration holds ``qrev_ratio`` under 1 at every corner, and a missing figure fails it.
      - Not built yet. The reverse-charge bench (part 5) adds the row. The case is listed as the reverse-charge proof in the open-items list.
+   * - R1
+     - The stress margin quoted for the rail-referenced chain was stale, and stage 1 carries the most. At tt with 4 um switches, 2.45 V a pin gave +5 dBm into 100 kOhm with a worst VGD of 4.66 V settled and 5.23 V at start-up, and about 5.1 V into 1 MOhm and an open load.
+     - serious
+     - The stress is taken over the whole transient from rest and named by stage and instance, and the sizing balances PCE against the amplitude at +5 dBm at every corner. The sizing script screens every candidate from rest and settled at ss 125 C into 1 TOhm.
+     - The width study ran each load from rest at sf 27 C, ss -40 C, ss 125 C and ff -40 C. Without a limiter the chosen 4 um NMOS and 14 um PMOS reach a worst gate voltage of 5.19 to 5.25 V into 100 kOhm, 5.57 to 5.66 V into 1 MOhm and 5.62 to 5.71 V into an open load, always on a stage-1 PMOS, worst at ss 125 C. The earlier 3 um switches reached 6.24 V there. Settled and start-up peaks agree within 0.11 V at the chosen sizes. The stress bench and the limiter are not built yet and stand in the open-items list.
+   * - R2
+     - A limiter on VOUT has no threshold window and barely lowers the stress. Nine diode-connected PMOS on VOUT lowered the worst VGD by 0.02 to 0.16 V, because the stress follows the amplitude, and their threshold moved about 3 V from -40 to 125 C.
+     - serious
+     - No VOUT limiter. The margin is won with the stage sizes and an amplitude limiter across the RF pins, whose loss counts in PCE and PR #1.
+     - The width study ran the plan's tracking shunt across RFP and RFN in a deep-n-well pocket on hi(1), with its p-well and deep n-well junctions modelled. At the chosen widths it lowered the open-load gate voltage by 0.11 V at sf 27 C and 0.06 V at ss 125 C, not at all at ss -40 C, and its own transistors saw up to 5.55 V between drain and source (the VDS peak rose from at most 4.77 V without it), so it meets neither stress row. The limiter issue draws and sizes the limiter that does.
+   * - V2
+     - Into an open load, +5 dBm delivered makes the amplitude a measure of internal loss, so a lever that cuts loss raises the stress. 20% less loss at ss 125 C raises the amplitude from 2.9 V to about 3.24 V.
+     - serious
+     - PIN stays the delivered power, and every lever is screened at 1 TOhm and ss 125 C first.
+     - ``sizing/size_stage.tcl`` scores every candidate at +5 dBm into 1 TOhm at ss 125 C. In the width study the lower-loss sizes took more amplitude there (2.97 V for the chosen sizes and 3.03 V for 2 um and 6 um switches, against 2.92 V for 3 um switches of equal width), yet the wider PMOS divides the gate swing more, so the chosen sizes reached 5.71 V against 6.24 V.
+   * - V3
+     - A smaller stage-1 C3 cuts drive at every PIN. C3 near 50 fF costs about 0.13 V of near-threshold drive and up to 2 dB of sensitivity and of PR #1's lower edge.
+     - serious
+     - Sensitivity and PR #1 at ss -40 C and the MiM corners stay in the loop, and an element acting only at high amplitude is preferred.
+     - C3 stays at 0.3 pF. The model showed the same trade for C1: at 0.3 pF it lowered the loss but raised the gate voltage from rest at ss 125 C into 1 TOhm from 5.46 V to 6.14 V, so C1 stays at 0.8 pF. The width study's 1 MOhm sensitivity at ss -40 C is -21.9, -20.9 and -20.0 dBm for the 2/6, 3/10 and 4/14 um switches without a limiter. The MiM corners and the crossings run are not made yet.
 
 The first review also found much of the plan sound. The stage connections, body ties and well potentials rectify and stack as intended. The direction of D1 and the phasing of C3 and C4 match the review (Recent Development of High-PCE CMOS RF-DC Rectifier With Wide PIN Dynamic Range), Section VII.C, and the MiM top plates face the switch and gate nodes. The link budget gives 898.1 MHz and 900.6 MHz, and the ripple on CL at 100 kOhm is 0.28%. Stress at +5 dBm into 100 kOhm with 8 um switches peaked at 4.26 V to 4.44 V (the VGD of MP1) at tt and ff -40 C. The dnwell.3 and nwell.7 spacings are sound, and Magic extracts no parasitic well diodes that would disturb LVS.

@@ -10,6 +10,7 @@ namespace eval settle {
         -jobs 4 \
         -dir build/bleed \
         -out build/bleed/bleed_settle.tsv \
+        -sizes design/rect3.tcl \
     ]
 
     # plan the search for the lowest PIN at tt
@@ -60,6 +61,9 @@ proc settle::options {arguments} {
         if {[string trim [dict get $options $key]] eq ""} {
             error "bleed_settle: $key is empty"
         }
+    }
+    if {![file isfile [dict get $options -sizes]]} {
+        error "bleed_settle: no sizes file [dict get $options -sizes]"
     }
     return $options
 }
@@ -406,10 +410,10 @@ proc settle::main {arguments} {
 
     # write the schematic from the size dict
     if {[catch {
-        set sizes [source [file join $root design rect3.tcl]]
+        set sizes [source [dict get $options -sizes]]
         set netlist [file normalize [file join $dir rect3.spice]]
         set channel [open $netlist w]
-        puts $channel "* rect3 from design/rect3.tcl"
+        puts $channel "* rect3 from [dict get $options -sizes]"
         puts $channel [lustretile::netlist::rectifier rect3 $sizes dfb]
         close $channel
     } message]} {

@@ -10,7 +10,7 @@ namespace eval opinion {
         -netlist build/spice/rect3.spice \
         -devices sizing/devices.tcl \
         -corner tt_27 \
-        -drives {1.1 100e3 2.63 100e3} \
+        -drives {1.1 100e3 2.65 100e3} \
         -stop 1e-6 \
         -dir build/opinion \
     ]

@@ -3,8 +3,8 @@
 # pF, bleeds in ohm, voltages in V and times in s.  The widths are
 # searched at the start values, then the coupling capacitor at the best
 # widths, then the largest bleed that settles in time.  The chosen block is
-# what the width study picked for the chain that carries the limiter;
-# a size it leaves out keeps the hand value.
+# what the width study picked for the chain that carries the limiter
+# (Sizing, section Width study); a size it leaves out keeps the hand value.
 
 return {
     loss_corners {sf_27 ss_m40}
@@ -35,5 +35,8 @@ return {
         bias {c_pf 0.3}
     }
 
-    chosen {}
+    chosen {
+        switch_n {w 2.0 l 0.9 nf 2}
+        switch_p {w 7.0 l 0.5 nf 2}
+    }
 }

@@ -129,6 +129,10 @@ test deck-nets {the deck watches every rail and gate node of rect3} -body {
     list $missing [regexp -all {\nmeas tran m_} $deck] [regexp -all {\necho window } $deck]
 } -result {{} 28 28}
 
+test option-sizes {a missing sizes file is refused} -body {
+    settle::options {-sizes build/tests/none.tcl}
+} -returnCodes error -result {bleed_settle: no sizes file build/tests/none.tcl}
+
 # Totals
 set total [expr {$tcltest::numTests(Passed) + $tcltest::numTests(Failed)}]
 puts "$tcltest::numTests(Passed) passed, $tcltest::numTests(Failed) failed"

@@ -72,7 +72,7 @@ Each bleed is written as one `res_xhigh_po_0p35` of 204.0 um, the summed length 
 
 ## Smoke run
 
-Each figure below comes from one run of the `rect3` schematic with the kit's models at tt and 27 C, started from rest with two antiphase sine sources at 900 MHz, with `method=gear` at a largest step of 20 ps over 2 us on one thread. PIN and VOUT are averaged over the last 100 cycles, and the peaks are taken over the whole run, start-up included. The amplitude is per pin. The command is
+The smoke runs below were made on the earlier sizes, before the stage sizing: two 2 um fingers for every switch and 1 MOhm bleeds, with the same capacitors. Each figure comes from one run of the `rect3` schematic with the kit's models at tt and 27 C, started from rest with two antiphase sine sources at 900 MHz, with `method=gear` at a largest step of 20 ps over 2 us on one thread. PIN and VOUT are averaged over the last 100 cycles, and the peaks are taken over the whole run, start-up included. The amplitude is per pin. The command is
 
 ```
 tclsh sizing/smoke.tcl -amplitude 1.1 -rload 100k
@@ -133,32 +133,131 @@ The model gave these worst PCE peaks (sf 27 C in every case) and gate voltages a
 
 The native NMOS loses the most. Its threshold is near zero (the fit gives 0.03 to 0.19 V at the five study corners), so it still conducts while its drain climbs back above lo, and that reverse current grows with its width. The PMOS switches showed no reverse loss near the peak in the loss split of the earlier 4 um design (1.1 V a pin at tt), because the DFB bias gates them, so a wider PMOS mainly lowers its conduction loss. A narrower NMOS also needs more amplitude for +5 dBm, which raises the stress, so the 2 um NMOS misses 5.5 V in the model and the 3 um NMOS with a 10 um PMOS is the least loss that passes. At those widths the coupling capacitor gave 51.5%, 50.9%, 50.2%, 49.9% and 49.5% at 0.3, 0.4, 0.6, 0.8 and 1.2 pF, with 6.14, 5.88, 5.58, 5.46 and 5.46 V, so 0.8 pF is kept: a smaller C1 lowers the loss but needs more amplitude. The bleed at 2 MOhm settled in 2.30 us and at 1.5 MOhm in 1.73 us, so 1.5 MOhm is taken. The grid stops at a 10 um PMOS, where the modelled loss still falls by about 2 points a step.
 
-| Size | Hand value | Basis |
-|---|---|---|
-| MN1, MN2 | 3 um (two fingers of 1.5 um), L = 0.9 um | least loss that passes the stress estimate |
-| MP1, MP2 | 10 um (two fingers of 5 um), L = 0.5 um | least loss; the top of the grid |
-| D1, D2 | W = 1 um, L = 0.5 um | as planned |
-| C1, C2 | 0.8 pF, 10 units | least loss that passes the stress estimate |
-| C3, C4 | 0.3 pF, 4 units | as planned |
-| B1, B2 | 1.5 MOhm | largest that settles within 2 us |
-| hold, CL | 2.0 pF, 25 units | ripple 0.83% of VOUT at 100 kOhm |
+| Size | Hand value | Chosen value | Basis of the hand value |
+|---|---|---|---|
+| MN1, MN2 | 3 um (two fingers of 1.5 um), L = 0.9 um | 4 um (two fingers of 2 um) | least loss that passes the stress estimate |
+| MP1, MP2 | 10 um (two fingers of 5 um), L = 0.5 um | 14 um (two fingers of 7 um) | least loss, at the top of the grid |
+| D1, D2 | W = 1 um, L = 0.5 um | the same | as planned |
+| C1, C2 | 0.8 pF, 10 units | the same | least loss that passes the stress estimate |
+| C3, C4 | 0.3 pF, 4 units | the same | as planned |
+| B1, B2 | 1.5 MOhm | the same | largest that settles within 2 us in the model |
+| hold, CL | 2.0 pF, 25 units | the same | ripple 0.83% of VOUT at 100 kOhm |
+
+The chosen widths come from the width study below, for the chain that will carry the limiter.
 
 At sf 27 C the model puts the PCE peak of the hand sizes at 49.7% near -8.1 dBm, with 32.7% of PIN in conduction, 15.1% in reverse current, 2.5% in the bias diodes and bleeds and almost nothing in the charge term. The model reads PCE high (see the second opinion), so these figures rank the candidates and the width study gives the PCE.
 
 ### Second opinion
 
-`tclsh sizing/second_opinion.tcl` runs the `rect3` schematic of `design/rect3.tcl` in ngspice at tt and 27 C (kit models, one thread, gear at 20 ps, 1 us from rest, figures over the last 100 cycles) and the model at the same drive. `sizing/loss_split.tcl` puts a 0 V source on every pin of every kit device, so each device's power is the sum of its pin voltages times its pin currents, and it splits a switch's channel power, v times the drain current, by the side of its rail that the drain is on. The terms and the load add up to PIN within 0.001% in every run. A term passes when the model lies within a factor of 1.5 of ngspice with the same sign, or when both lie under 2% of PIN and within 2% of PIN of each other, so a factor of 2 or a swapped sign fails. The settled peaks of ngspice come from `sizing/smoke.tcl` and must lie within 15%. The run that made the table below took about 6 minutes.
+`tclsh sizing/second_opinion.tcl` runs the `rect3` schematic of `design/rect3.tcl` (the chosen sizes) in ngspice at tt and 27 C (kit models, one thread, gear at 20 ps, 1 us from rest, figures over the last 100 cycles) and the model at the same drive. `sizing/loss_split.tcl` puts a 0 V source on every pin of every kit device, so each device's power is the sum of its pin voltages times its pin currents, and it splits a switch's channel power, v times the drain current, by the side of its rail that the drain is on. The terms and the load add up to PIN within 0.001% in every run. A term passes when the model lies within a factor of 1.5 of ngspice with the same sign, or when both lie under 2% of PIN and within 2% of PIN of each other, so a factor of 2 or a swapped sign fails. The settled peaks of ngspice come from `sizing/smoke.tcl` and must lie within 15%. The run that made the table below took about 6 minutes.
 
-| Term | 1.1 V a pin, model | 1.1 V a pin, ngspice | 2.63 V a pin, model | 2.63 V a pin, ngspice |
+| Term | 1.1 V a pin, model | 1.1 V a pin, ngspice | 2.65 V a pin, model | 2.65 V a pin, ngspice |
 |---|---|---|---|---|
-| PIN | 319.6 uW | 272.0 uW (-5.66 dBm) | 3780 uW | 3160 uW (+5.00 dBm) |
-| load | 159.8 uW | 122.7 uW | 872.6 uW | 809.7 uW |
-| conduction | 97.2 uW | 91.9 uW | 781.2 uW | 674.9 uW |
-| reverse | 50.7 uW | 46.7 uW | 780.4 uW | 717.8 uW |
-| charge | 0.0 uW | 0.4 uW | 0.2 uW | 1.4 uW |
-| bias | 11.9 uW | 10.0 uW | 1345.7 uW | 953.2 uW |
-| worst gate voltage, settled | 2.610 V | 2.515 V | 5.238 V | 5.282 V |
-| worst VDS, settled | 1.757 V | 1.631 V | 4.087 V | 3.994 V |
-| largest capacitor, settled | 1.856 V | 1.636 V | 3.944 V | 3.965 V |
+| PIN | 335.2 uW | 280.6 uW (-5.52 dBm) | 3857 uW | 3168 uW (+5.01 dBm) |
+| load | 161.5 uW | 122.0 uW | 841.7 uW | 757.8 uW |
+| conduction | 96.4 uW | 89.3 uW | 836.5 uW | 701.1 uW |
+| reverse | 65.8 uW | 59.3 uW | 981.5 uW | 875.8 uW |
+| charge | 0.0 uW | 0.5 uW | 0.0 uW | 1.0 uW |
+| bias | 11.4 uW | 9.4 uW | 1197.5 uW | 828.6 uW |
+| worst gate voltage, settled | 2.578 V | 2.478 V | 5.164 V | 5.169 V |
+| worst VDS, settled | 1.753 V | 1.623 V | 4.014 V | 3.887 V |
+| largest capacitor, settled | 1.864 V | 1.629 V | 3.951 V | 3.934 V |
 
-Every row passes. The model reads the load 30% high at 1.1 V, so its PCE of 50.0% stands against 45.1% in ngspice, and it reads the bias term 41% high at +5 dBm, where the bias diodes' drain junctions clamp the gate crests. The charge term is under 0.2% of PIN in both runs, so the gate and junction charge that the design review expected to take about half the power costs almost nothing in the kit's models. The node capacitances are charged through the coupling capacitors, which do not dissipate, and what grows with width is the reverse current of the NMOS. The from-rest peak of the model read 4.5% to 4.7% under ngspice's whole-run peak in two runs of the earlier 4 um design at tt (5.56 V against 5.82 V at 2.8 V a pin into 1 TOhm, 5.07 V against 5.31 V at 2.55 V into 100 kOhm), so the stress screen of the search is about 0.25 V optimistic.
+Every row passes, some narrowly. The model reads the load 32% high at 1.1 V, so its PCE of 48.2% stands against 43.5% in ngspice. It reads the bias term 45% high at +5 dBm, where the bias diodes' drain junctions clamp the gate crests, and the largest capacitor 14.4% high at 1.1 V, both close to their bands. The charge term is under 0.2% of PIN in both runs, so the gate and junction charge that the design review expected to take about half the power costs almost nothing in the kit's models. The node capacitances are charged through the coupling capacitors, which do not dissipate, and what grows with width is the reverse current, 21% of PIN near the peak and 28% at +5 dBm, most of it in the native NMOS. The same comparison on the hand sizes (3 um and 10 um switches, 1.1 V and 2.63 V a pin) also passed every row. The from-rest peak of the model read 4.5% to 4.7% under ngspice's whole-run peak in two runs of the earlier 4 um design at tt (5.56 V against 5.82 V at 2.8 V a pin into 1 TOhm, 5.07 V against 5.31 V at 2.55 V into 100 kOhm), so the stress screen of the search is about 0.25 V optimistic.
+
+## Width study
+
+The width study runs the `rect3` schematic in ngspice at the hand sizes and at two other pairs of switch widths, scaled by about two thirds and three halves, at sf 27 C, ss -40 C, ss 125 C and ff -40 C, with and without a schematic limiter. Every other size is the hand value (C1 0.8 pF, C3 0.3 pF, 1.5 MOhm bleeds, 2 pF hold capacitors). The command was
+
+```
+tclsh sizing/width_study.tcl -widths "2/6 3/10 4/14" -jobs 5
+```
+
+and its 432 runs took 2 hours 15 minutes of wall time. Widths are the total NMOS and PMOS widths in um, each in two fingers. Each amplitude is its own run of 1 us from rest with the source switched on at full amplitude, and the figures are averaged over its last 100 cycles. The PCE peak is a parabola in dBm through the best of six drives (0.6 to 1.9 V a pin) into 100 kOhm and its neighbours. The +5 dBm figures are interpolated in dBm between two runs that bracket +5 dBm, and the 1 MOhm sensitivity is the PIN at which VOUT is 1 V, from runs of 4 us. The limiter is the architecture's tracking shunt (Load stress): two nfet_g5v0d10v5 (W 10, L 0.5) from RFP and RFN to a shared source and p-well X, their gate fed from hi(1) through four diode-connected nfet_g5v0d10v5 (W 1, L 1) and pulled to X by 5 MOhm of xhigh_po, with the p-well to deep n-well and deep n-well to substrate junctions of a 20 um by 12 um pocket on hi(1) modelled by the kit's parasitic diodes.
+
+| Limiter | Widths (N/P) | Corner | PCE peak | at PIN | PCE at +5 dBm, 100 kOhm | 1 MOhm sensitivity |
+|---|---|---|---|---|---|---|
+| none | 2/6 um | sf 27 C | 43.7% | -4.8 dBm | 27.6% |  |
+| none | 2/6 um | ss -40 C | 47.9% | -8.1 dBm | 28.5% | -21.9 dBm |
+| none | 2/6 um | ss 125 C | 46.0% | -5.9 dBm | 26.9% |  |
+| none | 2/6 um | ff -40 C | 44.9% | -8.0 dBm | 26.3% |  |
+| none | 3/10 um | sf 27 C | 43.2% | -7.0 dBm | 26.1% |  |
+| none | 3/10 um | ss -40 C | 48.5% | -8.3 dBm | 26.9% | -20.9 dBm |
+| none | 3/10 um | ss 125 C | 46.3% | -6.2 dBm | 25.6% |  |
+| none | 3/10 um | ff -40 C | 44.7% | -8.6 dBm | 24.8% |  |
+| none | 4/14 um | sf 27 C | 42.2% | -7.6 dBm | 24.4% |  |
+| none | 4/14 um | ss -40 C | 47.4% | -8.3 dBm | 25.1% | -20.0 dBm |
+| none | 4/14 um | ss 125 C | 45.3% | -7.7 dBm | 24.0% |  |
+| none | 4/14 um | ff -40 C | 43.3% | -8.7 dBm | 23.1% |  |
+| shunt | 2/6 um | sf 27 C | 43.6% | -3.7 dBm | 27.3% |  |
+| shunt | 2/6 um | ss -40 C | 47.4% | -7.8 dBm | 28.5% | -21.1 dBm |
+| shunt | 2/6 um | ss 125 C | 43.6% | -6.8 dBm | 26.6% |  |
+| shunt | 2/6 um | ff -40 C | 44.6% | -8.8 dBm | 26.2% |  |
+| shunt | 3/10 um | sf 27 C | 43.1% | -6.4 dBm | 25.9% |  |
+| shunt | 3/10 um | ss -40 C | 48.1% | -8.1 dBm | 26.9% | -20.0 dBm |
+| shunt | 3/10 um | ss 125 C | 45.4% | -6.4 dBm | 25.5% |  |
+| shunt | 3/10 um | ff -40 C | 44.5% | -8.9 dBm | 24.7% |  |
+| shunt | 4/14 um | sf 27 C | 41.5% | -6.6 dBm | 24.2% |  |
+| shunt | 4/14 um | ss -40 C | 47.3% | -8.2 dBm | 25.1% | -19.8 dBm |
+| shunt | 4/14 um | ss 125 C | 44.9% | -7.8 dBm | 23.9% |  |
+| shunt | 4/14 um | ff -40 C | 43.1% | -8.9 dBm | 23.1% |  |
+
+Each gate voltage is the worst |VGS| or |VGD| of any transistor over the whole run from rest and then settled over its last 100 cycles, and every worst case was a stage-1 PMOS switch (MP1, or MP2 at ss 125 C). VDS and the largest MiM voltage are whole-run peaks into the open load. With the shunt the largest VDS rose to 5.2 to 5.55 V, above the 4.1 to 5.0 V of the switches without it, so it falls on the limiter's transistors.
+
+| Limiter | Widths (N/P) | Corner | Gate, 100 kOhm | Gate, 1 MOhm | Gate, open | VDS, open | MiM, open |
+|---|---|---|---|---|---|---|---|
+| none | 2/6 um | sf 27 C | 5.45 / 5.45 V | 6.02 / 6.02 V | 6.09 / 6.09 V | 4.75 V | 4.82 V |
+| none | 2/6 um | ss -40 C | 5.50 / 5.50 V | 6.05 / 6.05 V | 6.13 / 6.13 V | 4.72 V | 4.92 V |
+| none | 2/6 um | ss 125 C | 5.57 / 5.39 V | 6.11 / 6.01 V | 6.18 / 6.09 V | 5.04 V | 4.68 V |
+| none | 2/6 um | ff -40 C | 5.35 / 5.35 V | 5.84 / 5.84 V | 5.90 / 5.90 V | 4.49 V | 4.75 V |
+| none | 3/10 um | sf 27 C | 5.31 / 5.31 V | 5.76 / 5.76 V | 5.82 / 5.82 V | 4.57 V | 4.60 V |
+| none | 3/10 um | ss -40 C | 5.36 / 5.36 V | 5.80 / 5.80 V | 5.86 / 5.86 V | 4.47 V | 4.70 V |
+| none | 3/10 um | ss 125 C | 5.38 / 5.27 V | 5.84 / 5.75 V | 5.90 / 5.81 V | 4.88 V | 4.46 V |
+| none | 3/10 um | ff -40 C | 5.22 / 5.22 V | 5.61 / 5.61 V | 5.66 / 5.66 V | 4.26 V | 4.55 V |
+| none | 4/14 um | sf 27 C | 5.19 / 5.19 V | 5.57 / 5.57 V | 5.62 / 5.62 V | 4.49 V | 4.44 V |
+| none | 4/14 um | ss -40 C | 5.24 / 5.24 V | 5.61 / 5.61 V | 5.66 / 5.66 V | 4.41 V | 4.54 V |
+| none | 4/14 um | ss 125 C | 5.25 / 5.15 V | 5.66 / 5.55 V | 5.71 / 5.60 V | 4.77 V | 4.30 V |
+| none | 4/14 um | ff -40 C | 5.12 / 5.12 V | 5.45 / 5.45 V | 5.49 / 5.49 V | 4.13 V | 4.40 V |
+| shunt | 2/6 um | sf 27 C | 5.42 / 5.42 V | 5.82 / 5.82 V | 5.86 / 5.86 V | 5.30 V | 4.65 V |
+| shunt | 2/6 um | ss -40 C | 5.50 / 5.49 V | 6.05 / 6.05 V | 6.12 / 6.12 V | 5.55 V | 4.92 V |
+| shunt | 2/6 um | ss 125 C | 5.58 / 5.38 V | 5.97 / 5.87 V | 6.00 / 5.92 V | 5.49 V | 4.57 V |
+| shunt | 2/6 um | ff -40 C | 5.34 / 5.34 V | 5.84 / 5.84 V | 5.90 / 5.90 V | 5.36 V | 4.75 V |
+| shunt | 3/10 um | sf 27 C | 5.29 / 5.29 V | 5.63 / 5.63 V | 5.67 / 5.67 V | 5.32 V | 4.50 V |
+| shunt | 3/10 um | ss -40 C | 5.36 / 5.36 V | 5.80 / 5.80 V | 5.85 / 5.85 V | 5.52 V | 4.70 V |
+| shunt | 3/10 um | ss 125 C | 5.40 / 5.26 V | 5.77 / 5.67 V | 5.80 / 5.71 V | 5.49 V | 4.39 V |
+| shunt | 3/10 um | ff -40 C | 5.22 / 5.22 V | 5.61 / 5.61 V | 5.66 / 5.66 V | 5.50 V | 4.55 V |
+| shunt | 4/14 um | sf 27 C | 5.17 / 5.17 V | 5.48 / 5.48 V | 5.51 / 5.51 V | 5.35 V | 4.37 V |
+| shunt | 4/14 um | ss -40 C | 5.24 / 5.24 V | 5.61 / 5.61 V | 5.66 / 5.66 V | 5.54 V | 4.54 V |
+| shunt | 4/14 um | ss 125 C | 5.26 / 5.13 V | 5.62 / 5.50 V | 5.65 / 5.54 V | 5.55 V | 4.25 V |
+| shunt | 4/14 um | ff -40 C | 5.11 / 5.11 V | 5.43 / 5.43 V | 5.47 / 5.47 V | 5.23 V | 4.39 V |
+
+Some figures carry flags. The drive of 0.6 V a pin had not settled within 1 us in most cases, and it is never the peak. Every sensitivity run at ss -40 C still drifted by more than 0.2% over its second half, so those figures are from unsettled runs and read optimistic by the drift, which the sensitivity bench will settle. The full table with every figure and flag is `sizing/results/width_study.tsv`, copied from the run with its generator line.
+
+Every pair meets the 30% PCE peak at every corner before extraction, by 11 points or more, and the 1 MOhm sensitivity has about 10 dB of margin. No pair meets the 5.5 V gate limit into 1 MOhm or an open load at every corner without a limiter. The stress falls as the PMOS widens, because its larger gate capacitance divides the swing that C3 passes, so the 4/14 pair needs 0.21 V of limiting at ss 125 C against 0.40 V for the hand sizes and 0.68 V for 2/6. The 2/6 pair also brings its largest capacitor to 4.92 V at ss -40 C, 0.08 V under the 5.0 V limit. The shunt did not help enough: it lowered the open-load gate voltage of the 4/14 pair by 0.11 V at sf 27 C, 0.06 V at ss 125 C and 0.02 V at ff -40 C, not at all at ss -40 C where its five thresholds are highest, and its own transistors saw up to 5.55 V between drain and source. The settled peaks moved no more than the start-up peaks, so its turn-on sits too high for these amplitudes at every corner.
+
+The chain that will carry the limiter takes the 4/14 pair, a 4 um NMOS and a 14 um PMOS, with the hand capacitors and bleed. It costs 1.0 point of PCE peak at sf 27 C and 0.9 dB of sensitivity against the hand sizes, and in return it leaves the limiter the least to do and every capacitor the most margin. Its PCE at +5 dBm into 100 kOhm is 23.1% to 25.1% without a limiter, so a limiter may take little at +5 dBm before PR #1's upper edge moves below it. `sizing/stage_plan.tcl` records the choice, so `design/rect3.tcl` holds it as the chosen block beside the hand values.
+
+### Earlier attempt
+
+Before the hand sizes were fixed, the same study ran with both switches at 3, 4 and 6 um, C1 0.8 pF and 1 MOhm bleeds. It stopped after 64 runs, when the session that started it ended, so only the 3 um cases without a limiter finished. Their PCE peaks were 32.8% at sf 27 C (at the top drive of that sweep, 1.5 V), 36.8% at ss -40 C, 35.1% at ss 125 C and 34.6% at ff -40 C, and the open-load gate voltage reached 5.97 V at sf 27 C, 5.91 V at ss -40 C and 6.24 V at ss 125 C, with 1 V into 1 MOhm at -20.4 dBm at ss -40 C. Against those figures the loss-budget sizes gained about 10 points of PCE peak at every corner.
+
+## Bleed
+
+`tclsh sizing/bleed_settle.tcl -amplitude 0.3986` runs the `rect3` schematic of `design/rect3.tcl` for 20 us from rest at sf 27 C, ss -40 C, ss 125 C and ff -40 C into 100 kOhm, at the amplitude that gives -20 dBm at tt (0.3986 V a pin, found by seven 4 us runs of the hand sizes). It averages VOUT and every gate bias hi(k) - g(k) over windows of 100 cycles every 0.25 us, and a quantity has settled at the start of the first window after which every window stays within 5 mV (0.2% for VOUT) of the last one. Each corner took about 12.5 minutes. The table gives the settle times of the chosen sizes with the 1.5 MOhm bleed.
+
+| Corner | PIN | VOUT | Stage 1 bias | Stage 2 bias | Stage 3 bias | VOUT settled |
+|---|---|---|---|---|---|---|
+| sf 27 C | -20.25 dBm | 0.067 V | 3.89 us | 6.39 us | 7.14 us | 8.64 us |
+| ss -40 C | -22.80 dBm | 0.047 V | 3.64 us | 5.89 us | 6.39 us | 7.89 us |
+| ss 125 C | -19.26 dBm | 0.378 V | 1.14 us | 3.89 us | 5.14 us | 6.14 us |
+| ff -40 C | -20.25 dBm | 0.166 V | 1.64 us | 3.89 us | 5.14 us | 6.64 us |
+
+Every bias settles within the run, so the bleed removes the creep of tens of microseconds that the design review found, but none settles within 2 us at sf 27 C and ss -40 C, and stages 2 and 3 take 3.9 to 7.1 us everywhere. At -20 dBm a stage holds 15 to 130 mV, and the biases of stages 2 and 3 follow their rails, which the weakly driven chain charges through the hold capacitors. The sizing script's estimate of 1.73 us took each gate on its own with its rails held, so it misses that. Three attempts on the hand sizes (3 um and 10 um switches) at sf 27 C and ss -40 C gave:
+
+| Attempt | Stage 1 bias | Stages 2 and 3 | VOUT settled |
+|---|---|---|---|
+| 1.5 MOhm bleed, 2 pF hold capacitors | 1.64 to 2.64 us | 4.39 to 6.39 us | 6.89 to 7.89 us |
+| 0.75 MOhm bleed, 2 pF hold capacitors | 2.14 to 2.64 us | 3.39 to 4.14 us | 3.64 to 4.14 us |
+| 1.5 MOhm bleed, 1 pF hold capacitors | 1.39 to 2.64 us | 3.39 to 5.64 us | 6.39 to 7.14 us |
+
+The hand sizes at ss 125 C and ff -40 C settled every bias in 0.89 to 5.14 us. A smaller bleed shortens the upper stages but not stage 1, and smaller hold capacitors help little, so 2 us at -20 dBm is out of reach with these levers. The 1.5 MOhm bleed is kept because a 0.75 MOhm bleed doubles the bleed loss at the PCE peak, and the row stands in `signoff/pending` with these figures. The benches may start low-PIN steps from initial conditions on the rails and biases, and their settle test decides each step.
