@@ -10,7 +10,7 @@ LIBRARY := $(wildcard lib/lustretile/*.tcl)
 
 TCL_TESTS := $(wildcard tests/tcl/*.test)
 
-SIZING := sizing/size_stage.tcl sizing/stage_model.tcl sizing/ekv.tcl sizing/stage_plan.tcl sizing/devices.tcl
+SIZING := sizing/size_stage.tcl sizing/stage_model.tcl sizing/ekv.tcl sizing/smoke.tcl sizing/stage_plan.tcl sizing/devices.tcl
 
 .PHONY: all sizes design cells netlists views test test-tcl test-python signoff clean
 

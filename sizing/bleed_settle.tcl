@@ -91,13 +91,7 @@ proc settle::deck {netlist corner temp amplitude stop} {
     variable rload
     variable cycles
     variable frequency
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "bleed_settle: PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "bleed_settle: no model library $library"
-    }
+    set library [smoke::library bleed_settle]
     set step [dict get $smoke::defaults -step]
     set from [expr {$stop - $cycles / $frequency}]
 

@@ -3,6 +3,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require lustretile
 source [file join [file dirname [file normalize [info script]]] ekv.tcl]
+source [file join [file dirname [file normalize [info script]]] smoke.tcl]
 
 namespace eval fit {
     variable corners {tt ss ff sf fs}
@@ -27,10 +28,7 @@ proc fit::deck {corner temp folder} {
     variable drains
     variable gates
     variable junction
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "fit: no model library $library"
-    }
+    set library [smoke::library fit]
     lassign $gates from to step
     lassign $junction jfrom jto jstep
     set lines [list "* device fit at $corner $temp C" ".lib \"$library\" $corner" ".temp $temp"]
@@ -94,14 +92,7 @@ proc fit::columns {path} {
 proc fit::measure {corner temp folder} {
     variable devices
     variable drains
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder fit.sp] w]
-    puts $channel [deck $corner $temp $folder]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset wr_singlescale"
-    close $channel
+    smoke::prepare $folder fit.sp [deck $corner $temp $folder] {"set wr_singlescale"}
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b fit.sp 2>@1} output]

@@ -37,13 +37,7 @@ proc losses::node {net} {
 # Write the flat deck with a sense source on every device pin
 proc losses::deck {options devices} {
     dict with options {}
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "losses: PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "losses: no model library $library"
-    }
+    set library [smoke::library losses]
     set period [expr {1.0 / ${-frequency}}]
     set from [expr {${-stop} - ${-cycles} * $period}]
     if {$from <= 0} {

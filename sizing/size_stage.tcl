@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require lustretile
 source [file join $here stage_model.tcl]
+source [file join $here smoke.tcl]
 
 namespace eval stage {
     variable defaults [dict create \
@@ -446,16 +447,7 @@ proc stage::text {result plan options} {
 # Check the options, size the stage and write the dict
 proc stage::run {arguments} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        error "size_stage: option [lindex $arguments end] has no value"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            error "size_stage: unknown option '$key'"
-        }
-        dict set options $key $value
-    }
+    set options [smoke::merge size_stage $defaults $arguments]
     foreach key {-frequency -rload} {
         within $key [dict get $options $key]
     }

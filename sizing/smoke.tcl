@@ -205,16 +205,34 @@ proc smoke::probe {node} {
     return [expr {$node eq "0" ? "0" : "v($node)"}]
 }
 
-# Write the deck of one run
-proc smoke::deck {options watch} {
-    dict with options {}
+# Find the kit's model library
+proc smoke::library {tool} {
     if {![info exists ::env(PDK_ROOT)]} {
-        error "smoke: PDK_ROOT is not set"
+        error "$tool: PDK_ROOT is not set"
     }
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file isfile $library]} {
-        error "smoke: no model library $library"
+        error "$tool: no model library $library"
     }
+    return $library
+}
+
+# Write a deck and its one-thread settings into an empty folder
+proc smoke::prepare {folder name text {settings {}}} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder $name] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [list "set num_threads=1" "set ngbehavior=hsa" "set ng_nomodcheck" {*}$settings] \n]
+    close $channel
+}
+
+# Write the deck of one run
+proc smoke::deck {options watch} {
+    dict with options {}
+    set library [library smoke]
     set period [expr {1.0 / ${-frequency}}]
     set from [expr {${-stop} - ${-cycles} * $period}]
     set half [expr {${-stop} / 2}]
@@ -271,15 +289,7 @@ proc smoke::deck {options watch} {
 
 # Run ngspice on one deck in its own folder
 proc smoke::simulate {folder text} {
-    file delete -force $folder
-    file mkdir $folder
-    set deck [file join $folder smoke.sp]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
+    prepare $folder smoke.sp $text
 
     set here [pwd]
     cd $folder

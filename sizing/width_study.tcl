@@ -408,14 +408,7 @@ proc study::dispatch {} {
 proc study::launch {request} {
     variable running
     lassign $request order coroutine folder deck label
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder smoke.sp] w]
-    puts $channel $deck
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
+    smoke::prepare $folder smoke.sp $deck
 
     set here [pwd]
     cd $folder
