@@ -122,7 +122,7 @@ The model also gives the peak of every terminal and capacitor voltage, settled a
 
 `sizing/stage_plan.tcl` holds the search. The switch widths are searched first at the starting coupling capacitor of 0.8 pF and a 1 MOhm bleed. Each candidate is scored by its worst PCE peak into 100 kOhm over sf 27 C and ss -40 C, the corners that the architecture names for loss, with the peak fitted through the best of four drives (0.6, 0.8, 1.1 and 1.5 V a pin). Its stress is the worse of settled and from rest at +5 dBm into 1 TOhm at ss 125 C, because into an open load the amplitude at +5 dBm grows as the loss falls. The least-loss candidate that keeps every gate voltage under 5.5 V and every capacitor under 5.0 V wins, and when none does, the least loss wins and the dict says so. The coupling capacitor is then searched at the winning widths. The bleed is the largest that lets every gate settle within 2 us of rest at -20 dBm into 100 kOhm, the lowest PIN of the sweep, at sf 27 C, ss -40 C, ss 125 C and ff -40 C. The settle time is the gate's capacitance over the slope of its charge per cycle, times the logarithm of its settled offset over 5 mV. The hold capacitors are the least that keep the full-wave ripple of the series chain under 1% of VOUT at 100 kOhm.
 
-The model gave these worst PCE peaks (sf 27 C in every case) and gate voltages at +5 dBm into 1 TOhm at ss 125 C, all with C1 = 0.8 pF. Widths are the total of two fingers.
+The search printed these worst PCE peaks (sf 27 C in every case) and gate voltages at +5 dBm into 1 TOhm at ss 125 C, all with C1 = 0.8 pF. Widths are the total of two fingers.
 
 | NMOS \ PMOS | 2 um | 4 um | 6 um | 8 um | 10 um |
 |---|---|---|---|---|---|
@@ -163,7 +163,7 @@ At sf 27 C the model puts the PCE peak of the hand sizes at 49.7% near -8.1 dBm,
 | worst VDS, settled | 1.753 V | 1.623 V | 4.014 V | 3.887 V |
 | largest capacitor, settled | 1.864 V | 1.629 V | 3.951 V | 3.934 V |
 
-Every row passes, some narrowly. The model reads the load 32% high at 1.1 V, so its PCE of 48.2% stands against 43.5% in ngspice. It reads the bias term 45% high at +5 dBm, where the bias diodes' drain junctions clamp the gate crests, and the largest capacitor 14.4% high at 1.1 V, both close to their bands. The charge term is under 0.2% of PIN in both runs, so the gate and junction charge that the design review expected to take about half the power costs almost nothing in the kit's models. The node capacitances are charged through the coupling capacitors, which do not dissipate, and what grows with width is the reverse current, 21% of PIN near the peak and 28% at +5 dBm, most of it in the native NMOS. The same comparison on the hand sizes (3 um and 10 um switches, 1.1 V and 2.63 V a pin) also passed every row. The from-rest peak of the model read 4.5% to 4.7% under ngspice's whole-run peak in two runs of the earlier 4 um design at tt (5.56 V against 5.82 V at 2.8 V a pin into 1 TOhm, 5.07 V against 5.31 V at 2.55 V into 100 kOhm), so the stress screen of the search is about 0.25 V optimistic.
+Every row passes, some narrowly. The model reads the load 32% high at 1.1 V, so its PCE of 48.2% stands against 43.5% in ngspice. It reads the bias term 45% high at +5 dBm, where the bias diodes' drain junctions clamp the gate crests, and the largest capacitor 14.4% high at 1.1 V, both close to their bands. The charge term is under 0.2% of PIN in both runs, so the gate and junction charge that the design review expected to take about half the power costs almost nothing in the kit's models. The node capacitances are charged through the coupling capacitors, which do not dissipate, and what grows with width is the reverse current, 21% of PIN near the peak and 28% at +5 dBm. In the per-device split of the earlier 4 um design at 1.1 V, all of it was in the native NMOS. The same comparison on the hand sizes (3 um and 10 um switches, 1.1 V and 2.63 V a pin) also passed every row. The from-rest peak of the model read 4.5% to 4.7% under ngspice's whole-run peak in two runs of the earlier 4 um design at tt (5.56 V against 5.82 V at 2.8 V a pin into 1 TOhm, 5.07 V against 5.31 V at 2.55 V into 100 kOhm), so the stress screen of the search is about 0.25 V optimistic.
 
 ## Width study
 
