@@ -57,14 +57,7 @@ proc settle::options {arguments} {
         error "bleed_settle: -stop must hold two windows, at least [format %g [expr {2 * $spacing}]] s, not '[dict get $options -stop]'"
     }
     dict set options -stop $stop
-    foreach key {-dir -out} {
-        if {[string trim [dict get $options $key]] eq ""} {
-            error "bleed_settle: $key is empty"
-        }
-    }
-    if {![file isfile [dict get $options -sizes]]} {
-        error "bleed_settle: no sizes file [dict get $options -sizes]"
-    }
+    study::check_files bleed_settle $options
     return $options
 }
 

@@ -113,16 +113,20 @@ proc study::options {arguments} {
     }
     check_jobs width_study [dict get $options -jobs]
 
-    # check the files
+    check_files width_study $options
+    return $options
+}
+
+# Check the output folder, the table and the sizes file of a run
+proc study::check_files {tool options} {
     foreach key {-dir -out} {
         if {[string trim [dict get $options $key]] eq ""} {
-            error "width_study: $key is empty"
+            error "$tool: $key is empty"
         }
     }
     if {![file isfile [dict get $options -sizes]]} {
-        error "width_study: no sizes file [dict get $options -sizes]"
+        error "$tool: no sizes file [dict get $options -sizes]"
     }
-    return $options
 }
 
 # Name a number for a file name
