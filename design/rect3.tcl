@@ -3,7 +3,8 @@
 # sizing/devices.tcl; do not edit.  Widths and lengths in um, capacitors
 # in pF, resistors in ohm, a transistor's w is one finger's width.
 # hand holds the least modelled loss at the worst corner, chosen the
-# sizes the width study picked for the chain that carries the limiter.
+# sizes the width study picked for the chain that carries the limiter,
+# limiter the sizes the limiter study picked.
 
 return {
     stages 3
@@ -27,6 +28,12 @@ return {
         hold     {c_pf 2 units 25}
         load     {c_pf 2 units 25}
         bleed    {r_ohm 1.5e+06}
+    }
+    limiter {
+        shunt    {w 4 l 0.5 nf 4}
+        mirror   {w 1 l 0.5 nf 1}
+        chain    {w 1 l 4 nf 1}
+        diodes   2
     }
     budget {
         corner sf_27

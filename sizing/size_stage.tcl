@@ -26,7 +26,7 @@ namespace eval stage {
     }
     variable plan_keys {loss_corners stress_corner settle_corners peak_amplitudes
         stress_pin_dbm stress_load lowest_pin_dbm settle_time settle_window
-        ripple vgs_max vcap_max startup_cycles start switch_n switch_p couple bleed hold fixed chosen}
+        ripple vgs_max vcap_max startup_cycles start switch_n switch_p couple bleed hold fixed chosen limiter}
     variable unit_ff 80.0
     variable cache [dict create]
 }
@@ -67,6 +67,7 @@ proc stage::inputs {options} {
             error "size_stage: the plan has no '$key'"
         }
     }
+    lustretile::limiter_plan size_stage [dict get $plan limiter]
     foreach key {switch_n switch_p couple bleed hold} {
         if {[llength [dict get $plan $key]] == 0} {
             error "size_stage: the plan lists no $key"
@@ -404,7 +405,8 @@ proc stage::text {result plan options} {
         "# sizing/devices.tcl; do not edit.  Widths and lengths in um, capacitors" \
         "# in pF, resistors in ohm, a transistor's w is one finger's width." \
         "# hand holds the least modelled loss at the worst corner, chosen the" \
-        "# sizes the width study picked for the chain that carries the limiter." \
+        "# sizes the width study picked for the chain that carries the limiter," \
+        "# limiter the sizes the limiter study picked." \
         "" \
         "return \{" \
         "    stages ${-stages}" \
@@ -420,6 +422,19 @@ proc stage::text {result plan options} {
         }
         lappend lines "    \}"
     }
+
+    # limiter across the RF pins
+    set limiter [dict get $plan limiter]
+    lappend lines "    limiter \{"
+    foreach key {shunt mirror chain} {
+        set values {}
+        dict for {name value} [dict get $limiter $key] {
+            lappend values $name [format %g $value]
+        }
+        lappend lines [format "        %-8s \{%s\}" $key $values]
+    }
+    lappend lines [format "        %-8s %d" diodes [dict get $limiter diodes]]
+    lappend lines "    \}"
 
     # modelled loss split and stress of the hand sizes
     set budget [dict get $result budget]

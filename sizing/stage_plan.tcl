@@ -5,6 +5,8 @@
 # widths, then the largest bleed that settles in time.  The chosen block is
 # what the width study picked for the chain that carries the limiter
 # (Sizing, section Width study); a size it leaves out keeps the hand value.
+# The limiter block is what the limiter study picked (Sizing, section
+# Limiter).
 
 return {
     loss_corners {sf_27 ss_m40}
@@ -38,5 +40,12 @@ return {
     chosen {
         switch_n {w 2.0 l 0.9 nf 2}
         switch_p {w 7.0 l 0.5 nf 2}
+    }
+
+    limiter {
+        shunt  {w 4.0 l 0.5 nf 4}
+        mirror {w 1.0 l 0.5 nf 1}
+        chain  {w 1.0 l 4.0 nf 1}
+        diodes 2
     }
 }

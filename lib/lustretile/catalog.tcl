@@ -15,5 +15,6 @@ proc lustretile::leaf_cells {sizes} {
         [dict create name dfb_ringed kind dfb ring nring params $diode] \
         [dict create name mim_unit kind mim params {w 5.0 h 5.0}] \
         [dict create name bleed_unit kind bleed params [list r [dict get $chosen bleed r_ohm]]] \
+        [dict create name limiter kind limiter params [dict get $sizes limiter]] \
     ]
 }

@@ -47,6 +47,14 @@ proc lustretile::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Draw a via from metal1 to metal2 with its lower-left corner at (x,y)
+# Each metal overhangs the 0.26 um via by 0.03 um on one pair of sides.
+proc lustretile::via_draw {x y} {
+    rect m1 $x [expr {$y - 0.03}] [expr {$x + 0.26}] [expr {$y + 0.29}]
+    rect m2 [expr {$x - 0.03}] $y [expr {$x + 0.29}] [expr {$y + 0.26}]
+    rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+}
+
 # Check a parameter dict against the keys a procedure knows
 proc lustretile::params {proc defaults given} {
     dict for {key value} $given {

@@ -3,6 +3,7 @@
 namespace eval lustretile {
     variable mos_kinds [dict create \
         nfet_05v0_nvt  {gate mvnnfet diff mvndiff contact mvndc lmin 0.9 wmin 0.42 well {}} \
+        nfet_g5v0d10v5 {gate mvnfet  diff mvndiff contact mvndc lmin 0.5 wmin 0.42 well {}} \
         pfet_g5v0d10v5 {gate mvpfet  diff mvpdiff contact mvpdc lmin 0.5 wmin 0.42 well nwell} \
     ]
 }
@@ -20,6 +21,33 @@ proc lustretile::mos_check {proc kind w l nf} {
     if {abs([ongrid $w] - $w) > 1e-9 || abs([ongrid $l] - $l) > 1e-9} {
         error "$proc: width $w or length $l is off the 0.005 um grid"
     }
+}
+
+# Paint one gate, its poly from low to high and its channel over the diffusion
+proc lustretile::mos_gate {kind x y w l low high} {
+    variable mos_kinds
+    rect poly $x $low [expr {$x + $l}] $high
+    rect [dict get $mos_kinds $kind gate] $x $y [expr {$x + $l}] [expr {$y + $w}]
+}
+
+# Paint one column of diffusion contacts with its li and mcon
+proc lustretile::mos_column {kind x y w} {
+    variable mos_kinds
+    set enclose [r diff_licon]
+    set x2 [expr {$x + [r licon]}]
+    rect [dict get $mos_kinds $kind contact] $x [expr {$y + $enclose}] $x2 [expr {$y + $w - $enclose}]
+    rect li $x [expr {$y + $enclose - 0.08}] $x2 [expr {$y + $w - $enclose + 0.08}]
+    rect mcon $x [expr {$y + $enclose}] $x2 [expr {$y + $w - $enclose}]
+}
+
+# Draw a poly contact with its li, mcon and metal1, and return the metal1
+proc lustretile::poly_contact {x1 y1 x2 y2} {
+    rect pc $x1 $y1 $x2 $y2
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect mcon $x1 $y1 $x2 $y2
+    set metal [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
+    rect m1 {*}$metal
+    return $metal
 }
 
 # Draw nf gates on one diffusion with source and drain buses
@@ -42,8 +70,7 @@ proc lustretile::mos_draw {kind w l nf diode} {
     set top [expr {$w + $m1space + $bus + $m1space + 0.03 + 0.17 + 0.03 + 0.08}]
     for {set j 0} {$j < $nf} {incr j} {
         set gx [expr {$enclose + $licon + $space + $j * $pitch}]
-        rect poly $gx [expr {-[r poly_endcap]}] [expr {$gx + $l}] $top
-        rect [dict get $layers gate] $gx 0 [expr {$gx + $l}] $w
+        mos_gate $kind $gx 0 $w $l [expr {-[r poly_endcap]}] $top
     }
 
     # gate bar with its contact
@@ -55,11 +82,7 @@ proc lustretile::mos_draw {kind w l nf diode} {
     set cy1 [expr {$cy0 + $licon}]
     set cx0 [expr {$gx0 + 0.08}]
     set cx1 [expr {max($gx1 - 0.08, $cx0 + $licon)}]
-    rect pc $cx0 $cy0 $cx1 $cy1
-    rect li [expr {$cx0 - 0.08}] $cy0 [expr {$cx1 + 0.08}] $cy1
-    rect mcon $cx0 $cy0 $cx1 $cy1
-    rect m1 [expr {$cx0 - 0.06}] [expr {$cy0 - 0.03}] [expr {$cx1 + 0.06}] [expr {$cy1 + 0.03}]
-    set gate [list [expr {$cx0 - 0.06}] [expr {$cy0 - 0.03}] [expr {$cx1 + 0.06}] [expr {$cy1 + 0.03}]]
+    set gate [poly_contact $cx0 $cy0 $cx1 $cy1]
 
     # source and drain columns
     set sbus [list 0 [expr {-$m1space - $bus}] $right [expr {-$m1space}]]
@@ -67,9 +90,7 @@ proc lustretile::mos_draw {kind w l nf diode} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x0 [expr {$enclose + $i * $pitch}]
         set x1 [expr {$x0 + $licon}]
-        rect [dict get $layers contact] $x0 $enclose $x1 [expr {$w - $enclose}]
-        rect li $x0 [expr {$enclose - 0.08}] $x1 [expr {$w - $enclose + 0.08}]
-        rect mcon $x0 $enclose $x1 [expr {$w - $enclose}]
+        mos_column $kind $x0 0 $w
         if {$i % 2 == 0} {
             rect m1 [expr {$x0 - 0.03}] [lindex $sbus 1] [expr {$x1 + 0.03}] $w
         } else {

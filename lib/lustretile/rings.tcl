@@ -75,11 +75,8 @@ proc lustretile::pocket {params} {
     set y1 $x1
     set x2 [expr {$w + $inner + $band}]
     set y2 [expr {$h + $inner + $band}]
-    rect nwell $x1 $y1 $x2 $y2
-    rect dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-    box values [ongrid [expr {-$inner}]]um [ongrid [expr {-$inner}]]um \
-        [ongrid [expr {$w + $inner}]]um [ongrid [expr {$h + $inner}]]um
-    erase nwell
+    pocket_wells $x1 $y1 $x2 $y2 [list [expr {-$inner}] [expr {-$inner}] \
+        [expr {$w + $inner}] [expr {$h + $inner}]]
 
     # n+ tap at the middle of the n-well band
     set middle [expr {$inner + ($band - $t) / 2.0}]
@@ -92,8 +89,19 @@ proc lustretile::pocket {params} {
         shapes [dict create P $pport N $nport]]]
 }
 
+# Paint an n-well less a hole, with a deep n-well 0.4 um inside its edge
+# The hole is the isolated p-well.
+proc lustretile::pocket_wells {x1 y1 x2 y2 hole} {
+    rect nwell $x1 $y1 $x2 $y2
+    rect dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    lassign [lmap v $hole {ongrid $v}] hx1 hy1 hx2 hy2
+    box values ${hx1}um ${hy1}um ${hx2}um ${hy2}um
+    erase nwell
+}
+
 # Draw a tap ring with its clear area at (x1,y1) to (x2,y2)
-proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width} {
+# Sides named in open (bottom, top, left, right) are left out.
+proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}}} {
     variable ring_kinds
     set layers [dict get $ring_kinds $kind]
     set t $width
@@ -116,7 +124,10 @@ proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width} {
         [list [expr {$x1 - $t + $edge}] [expr {$y2 + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]] \
         [list [expr {$x1 - $t + $edge}] [expr {$y1 - $t + $edge}] [expr {$x1 - $edge}] [expr {$y2 + $t - $edge}]] \
         [list [expr {$x2 + $edge}] [expr {$y1 - $t + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]]]
-    foreach side $sides cut $cuts line $lines {
+    foreach place {bottom top left right} side $sides cut $cuts line $lines {
+        if {$place in $open} {
+            continue
+        }
         rect [dict get $layers tap] {*}$side
         rect [dict get $layers contact] {*}$cut
         rect mcon {*}$cut

@@ -79,6 +79,27 @@ test bleed-segments {a bleed of zero segments is refused} -body {
     attempt segments {lustretile::bleed {segments 0}}
 } -result {1 {bleed: segment count must be a whole number of at least 1, not '0'} 0}
 
+# Limiter sizes from the catalog with one entry replaced
+proc limiter_sizes {key value} {
+    return [dict replace [dict get $::sizes limiter] $key $value name limiter]
+}
+
+test limiter-part {an unknown limiter part is refused} -body {
+    attempt limiter-part {lustretile::limiter [limiter_sizes fuse {w 1 l 0.5 nf 1}]}
+} -result {1 {limiter: unknown limiter part 'fuse'} 0}
+
+test limiter-short {a shunt just under 0.5 um long is refused} -body {
+    attempt limiter-short {lustretile::limiter [limiter_sizes shunt {w 4 l 0.495 nf 4}]}
+} -result {1 {limiter: length 0.495 is under the least allowed 0.5} 0}
+
+test limiter-diodes {a chain of no diodes is refused} -body {
+    attempt limiter-diodes {lustretile::limiter [limiter_sizes diodes 0]}
+} -result {1 {limiter: the chain must hold a whole number of diodes from 1 to 4, not '0'} 0}
+
+test limiter-garbled {a shunt width that is not a number is refused} -body {
+    attempt limiter-garbled {lustretile::limiter [limiter_sizes shunt {w 4x l 0.5 nf 4}]}
+} -result {1 {limiter: w of limiter part shunt is not a number: '4x'} 0}
+
 # Same dict, same bytes
 proc bytes {path} {
     set channel [open $path rb]

@@ -187,6 +187,99 @@ test stage-bleeds {each bias node bleeds to its low rail over the substrate} -bo
     set found
 } -result {{xdut.x1.xb1.xr1 {xdut.x1.g1 0 0}} {xdut.x1.xb2.xr1 {xdut.x1.g2 0 0}} {xdut.x2.xb1.xr1 {xdut.x2.g1 xdut.hi1 0}} {xdut.x2.xb2.xr1 {xdut.x2.g2 xdut.hi1 0}} {xdut.x3.xb1.xr1 {xdut.x3.g1 xdut.hi2 0}} {xdut.x3.xb2.xr1 {xdut.x3.g2 xdut.hi2 0}}}
 
+# Substrate junctions on the RF pins
+# An NMOS body on VSS is the substrate, and a PMOS body is an n-well that
+# meets the substrate, so either one on a pin's junction shorts the pin.
+proc substrate_junctions {devices} {
+    set found {}
+    foreach device $devices {
+        lassign $device name model nets
+        if {![string match *fet* $model]} {
+            continue
+        }
+        lassign $nets drain gate source body
+        set pins [lmap net [list $drain $source] {expr {$net in {rfp rfn} ? $net : [continue]}}]
+        if {[string match *nfet* $model] && $body eq "0" && [llength $pins]} {
+            lappend found "$name: n+ on $pins over the substrate"
+        }
+        if {[string match *pfet* $model] && $body in {rfp rfn}} {
+            lappend found "$name: n-well on $body"
+        }
+    }
+    return [expr {$found eq {} ? "none" : $found}]
+}
+
+foreach style {dfb base} {
+    test limiter-junctions-$style "no device of the $style chain has a substrate junction on RFP or RFN" -body {
+        substrate_junctions [flat 3 $style]
+    } -result none
+
+    test limiter-instance-$style "the $style chain carries the limiter across the pins on hi1" -body {
+        set found {}
+        foreach device [flat 3 $style] {
+            lassign $device name model nets
+            if {[string match xdut.xlim.* $name]} {
+                lappend found [list [string range $name 10 end] $nets]
+            }
+        }
+        set found
+    } -result {{xm1_1 {rfp xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm1_2 {rfp xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm1_3 {rfp xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm1_4 {rfp xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm2_1 {rfn xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm2_2 {rfn xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm2_3 {rfn xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xm2_4 {rfn xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xmr_1 {xdut.xlim.g xdut.xlim.g xdut.xlim.x xdut.xlim.x}} {xmp1_1 {xdut.xlim.c1 xdut.xlim.c1 xdut.hi1 xdut.hi1}} {xmp2_1 {xdut.xlim.g xdut.xlim.g xdut.xlim.c1 xdut.hi1}}}
+}
+
+test junctions-planted-nmos {an NMOS with its n+ on RFN over the substrate is found} -body {
+    substrate_junctions {{xdut.xlim.xm2_1 sky130_fd_pr__nfet_g5v0d10v5 {rfn g 0 0}}}
+} -result {{xdut.xlim.xm2_1: n+ on rfn over the substrate}}
+
+test junctions-planted-pmos {a PMOS with its n-well on RFP is found} -body {
+    substrate_junctions {{xdut.xlim.xmp1_1 sky130_fd_pr__pfet_g5v0d10v5 {c c rfp rfp}}}
+} -result {{xdut.xlim.xmp1_1: n-well on rfp}}
+
+test junctions-isolated {an NMOS on RFP in its own p-well is not found} -body {
+    substrate_junctions {{xdut.xlim.xm1_1 sky130_fd_pr__nfet_g5v0d10v5 {rfp g x x}}}
+} -result none
+
+test limiter-left-out {a study can leave the limiter out} -body {
+    set text [lustretile::netlist::rectifier bare $sizes dfb 0]
+    list [string first limiter $text] [string first XLIM $text]
+} -result {-1 -1}
+
+# Limiter checks
+proc limiter_with {args} {
+    set limiter [dict get $::sizes limiter]
+    dict set limiter {*}$args
+    return $limiter
+}
+
+test limiter-missing {a size dict with no limiter is refused} -body {
+    lustretile::netlist::rectifier bad [dict remove $sizes limiter] dfb
+} -returnCodes error -result {netlist: the size dict gives no limiter}
+
+test limiter-part {a limiter with an unknown part is refused and writes no file} -body {
+    set entry [dict create name badlimiter kind limiter params [dict merge [dict get $sizes limiter] {cascode {w 4 l 0.5 nf 4}}]]
+    list [catch {lustretile::netlist::write $entry $work} message] $message [file exists [file join $work badlimiter.spice]]
+} -result {1 {netlist: unknown limiter part 'cascode'} 0}
+
+test limiter-short {a limiter shunt just under 0.5 um long is refused} -body {
+    lustretile::netlist::limiter bad [limiter_with shunt l 0.495]
+} -returnCodes error -result {netlist: length 0.495 is under the least allowed 0.5}
+
+test limiter-diodes {a chain of no diodes is refused} -body {
+    lustretile::netlist::limiter bad [limiter_with diodes 0]
+} -returnCodes error -result {netlist: the chain must hold a whole number of diodes from 1 to 4, not '0'}
+
+test limiter-garbled {a garbled width is refused} -body {
+    lustretile::netlist::limiter bad [limiter_with mirror w 1x]
+} -returnCodes error -result {netlist: w of limiter part mirror is not a number: '1x'}
+
+test limiter-size-missing {a part with no finger count is refused} -body {
+    lustretile::netlist::limiter bad [limiter_with chain {w 1 l 4}]
+} -returnCodes error -result {netlist: limiter part chain gives no 'nf'}
+
+test limiter-chain {a chain of three diodes steps down from HI to G} -body {
+    set lines [lustretile::netlist::limiter chain3 [limiter_with diodes 3]]
+    lmap line [lsearch -all -inline -glob $lines XMP*] {lrange $line 0 4}
+} -result {{XMP1_1 C1 C1 HI HI} {XMP2_1 C2 C2 C1 HI} {XMP3_1 G G C2 HI}}
+
 # Stage count checks
 foreach {label count} {one 1 seven 7 fraction 2.5 garbled 3x empty {}} {
     test stages-$label "a stage count of '$count' is refused" -body {

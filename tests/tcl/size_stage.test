@@ -80,6 +80,14 @@ test plan-key {a plan without its loss corners is refused} -body {
     stage::run [list -plan [plan nocorners loss_corners -]]
 } -returnCodes error -result {size_stage: the plan has no 'loss_corners'}
 
+test plan-limiter {a limiter with a chain of five diodes is refused} -body {
+    stage::run [list -plan [plan limiter limiter {shunt {w 4 l 0.5 nf 4} mirror {w 1 l 0.5 nf 1} chain {w 1 l 4 nf 1} diodes 5}]]
+} -returnCodes error -result {size_stage: the chain must hold a whole number of diodes from 1 to 4, not '5'}
+
+test plan-limiter-short {a limiter shunt just under 0.5 um long is refused} -body {
+    stage::run [list -plan [plan limiter limiter {shunt {w 4 l 0.495 nf 4} mirror {w 1 l 0.5 nf 1} chain {w 1 l 4 nf 1} diodes 2}]]
+} -returnCodes error -result {size_stage: length 0.495 is under the least allowed 0.5}
+
 test plan-narrow {a switch just under 1 um is refused} -body {
     stage::run [list -plan [plan narrow switch_n {0.9 4.0}]]
 } -returnCodes error -result {size_stage: switch_n must be from 1.0 to 20.0 um, not 0.9}
