@@ -4,15 +4,19 @@ source [file join [file dirname [file normalize [info script]]] smoke.tcl]
 
 namespace eval losses {
     variable defaults [dict merge $smoke::defaults [dict create -dir build/losses]]
-    variable terms {conduction reverse charge bias capacitors}
+    variable terms {conduction reverse charge bias capacitors limiter}
 }
 
 # Name the part that a device plays
-# A transistor whose gate is its drain is a bias diode.  The others are
+# Every device of the limiter counts in its own term.  Elsewhere a
+# transistor whose gate is its drain is a bias diode.  The others are
 # switches, and a switch conducts forward when its drain is outside its
 # rail: under lo for an NMOS, over hi for a PMOS.
 proc losses::role {device} {
     lassign $device name model nets
+    if {[string match *.xlim.* $name]} {
+        return limiter
+    }
     if {[string match *cap_mim* $model]} {
         return capacitor
     }
@@ -159,6 +163,9 @@ proc losses::figures {output count} {
                     }
                     capacitor {
                         dict set result capacitors [expr {[dict get $result capacitors] + $total}]
+                    }
+                    limiter {
+                        dict set result limiter [expr {[dict get $result limiter] + $total}]
                     }
                     default {
                         error "losses: unknown part '$role' in '$line'"

@@ -7,7 +7,7 @@ source [file join $here loss_split.tcl]
 namespace eval opinion {
     variable defaults [dict create \
         -sizes design/rect3.tcl \
-        -netlist build/spice/rect3.spice \
+        -netlist {} \
         -devices sizing/devices.tcl \
         -corner tt_27 \
         -drives {1.1 100e3 2.65 100e3} \
@@ -128,12 +128,25 @@ proc opinion::main {arguments} {
     if {[llength [dict get $options -drives]] % 2 || [llength [dict get $options -drives]] == 0} {
         error "opinion: -drives must list pairs of amplitude and load"
     }
-    foreach path [list [dict get $options -sizes] [dict get $options -devices] [dict get $options -netlist]] {
+    foreach path [list [dict get $options -sizes] [dict get $options -devices]] {
         if {![file isfile $path]} {
             error "opinion: no file $path"
         }
     }
     set sizes [source [dict get $options -sizes]]
+
+    # compare the chain alone, since the model holds no limiter
+    if {[dict get $options -netlist] eq ""} {
+        set path [file join [dict get $options -dir] rect3.spice]
+        file mkdir [dict get $options -dir]
+        set channel [open $path w]
+        puts $channel "* rect3 without its limiter"
+        puts $channel [lustretile::netlist::rectifier rect3 $sizes dfb 0]
+        close $channel
+        dict set options -netlist $path
+    } elseif {![file isfile [dict get $options -netlist]]} {
+        error "opinion: no file [dict get $options -netlist]"
+    }
     set fits [source [dict get $options -devices]]
     set corner [dict get $options -corner]
     if {![dict exists $fits $corner]} {

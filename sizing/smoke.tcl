@@ -13,6 +13,7 @@ namespace eval smoke {
         -step 20e-12 \
         -cycles 100 \
         -dir build/smoke \
+        -probes {} \
     ]
     variable corners {tt ss ff sf fs}
     variable ports {RFP RFN VOUT VSS}
@@ -258,6 +259,22 @@ proc smoke::deck {options watch} {
                 }
             }
         }
+    }
+
+    # extra figures, each {name kind expression vectors}
+    foreach probe ${-probes} {
+        if {[llength $probe] != 4} {
+            error "smoke: a probe is a name, a kind, an expression and its vectors, not '$probe'"
+        }
+        lassign $probe name kind expression vectors
+        if {$kind ni {avg max min rms}} {
+            error "smoke: probe $name has the unknown kind '$kind'"
+        }
+        incr index
+        lappend saved {*}$vectors
+        lappend body "let probe$index = $expression"
+        lappend body "meas tran $name $kind probe$index from=$from to=${-stop}"
+        lappend body "echo figure $name \$&$name"
     }
 
     set lines [list "* smoke run of ${-cell}" \

@@ -30,6 +30,7 @@ namespace eval study {
 
     # hold the scheduler state
     variable jobs 4
+    variable probes [dict create]
     variable queue {}
     variable running 0
     variable tasks 0
@@ -194,7 +195,7 @@ proc study::netlist {sizes width limiter} {
         dict set sizes chosen $key w [expr {$total / 2.0}]
         dict set sizes chosen $key nf 2
     }
-    set text [lustretile::netlist::rectifier rect3 $sizes dfb]
+    set text [lustretile::netlist::rectifier rect3 $sizes dfb 0]
     if {$limiter eq "none"} {
         return $text
     }
@@ -469,6 +470,7 @@ proc study::run {case purpose rload stop amplitude} {
     variable settings
     variable drift_limit
     variable cycles
+    variable probes
     lassign $case limiter width corner temp
     set netlist [dict get $netlists $limiter $width]
 
@@ -484,6 +486,9 @@ proc study::run {case purpose rload stop amplitude} {
     set options [dict merge $smoke::defaults [dict create -netlist $netlist -cell rect3 \
         -amplitude $amplitude -rload $rload -corner $corner -temp $temp \
         -stop $stop -cycles $cycles -dir $folder]]
+    if {[dict exists $probes $netlist]} {
+        dict set options -probes [dict get $probes $netlist]
+    }
     foreach key {-amplitude -frequency -rload -stop -step} {
         dict set options $key [smoke::number $key [dict get $options $key]]
     }

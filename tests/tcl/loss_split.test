@@ -22,6 +22,14 @@ test role-parts {every kit device has its part} -body {
     } {losses::role $device}
 } -result {capacitor bleed diode switch_n switch_p}
 
+test role-limiter {every device of the limiter counts as the limiter} -body {
+    lmap device {
+        {xdut.xlim.xm1_1 sky130_fd_pr__nfet_g5v0d10v5 {rfp xdut.xlim.g xdut.xlim.x xdut.xlim.x}}
+        {xdut.xlim.xmr_1 sky130_fd_pr__nfet_g5v0d10v5 {xdut.xlim.g xdut.xlim.g xdut.xlim.x xdut.xlim.x}}
+        {xdut.xlim.xmp1_1 sky130_fd_pr__pfet_g5v0d10v5 {xdut.xlim.c1 xdut.xlim.c1 xdut.hi1 xdut.hi1}}
+    } {losses::role $device}
+} -result {limiter limiter limiter}
+
 test role-unknown {a device with no part fails} -body {
     losses::role {x.xq1 sky130_fd_pr__pnp_05v5 {c b e}}
 } -returnCodes error -result {losses: x.xq1 is a sky130_fd_pr__pnp_05v5, which has no part in the loss split}
@@ -37,6 +45,12 @@ test figures-terms {switch power splits into conduction, reverse and charge} -bo
     set result [losses::figures $good 4]
     lmap key {conduction reverse charge bias capacitors closure} {format %.3g [dict get $result $key]}
 } -result {0.00028 7e-05 5e-05 0.0005 6e-05 0}
+
+test figures-limiter {the limiter's power is a term of its own and closes the sum} -body {
+    set text [string map {"figure pin_w 1e-3" "figure pin_w 1.1e-3"} $good]
+    set result [losses::figures "$text\ndevice xdut.xlim.xm1_1 limiter 1e-4 0 0" 5]
+    lmap key {limiter bias closure} {format %.3g [dict get $result $key]}
+} -result {0.0001 0.0005 0}
 
 test figures-count {a device that ngspice did not print fails} -body {
     losses::figures $good 5
