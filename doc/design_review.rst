@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, and V2 and V3 from the review of the stress stimulus and the stage-1 levers. They hold what the stage sizing measured on the schematic (Sizing, sections Stage sizing and Width study). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, and V4 and M2 from the reviews of the limiter. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The 5.5 V stress limit bound only at 100 kOhm. In the second review's runs at +5 dBm and tt with parallel feed, the worst VGD was 4.49 V into 100 kOhm, 5.01 V into 1 MOhm and 5.04 V into an open load, because the amplitude sets the stress, about 2.1 times the amplitude a pin on a stage-1 PMOS switch.
      - serious
      - The locked rows ``vgs_max`` and ``vds_max`` run at 100 kOhm, 1 MOhm and 1 TOhm, with the peak over the whole transient from rest. The margin is won at the input with an amplitude limiter across the RF pins, whose loss counts in PCE and PR #1.
-     - Smoke runs of the rail-referenced ``rect3`` schematic at tt and 27 C from rest (``doc/sizing.md``), interpolated to +5 dBm, gave a worst VGD of 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, each on stage 1's MP2. So the schematic misses the light-load rows at tt without the limiter. The stress bench and the limiter are not built yet and stand in the open-items list.
+     - Smoke runs of the rail-referenced ``rect3`` schematic at tt and 27 C from rest (``doc/sizing.md``), interpolated to +5 dBm, gave a worst VGD of 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, each on stage 1's MP2. So the schematic misses the light-load rows at tt without the limiter. With the limiter the worst figure at any corner is 5.38 V (row M2). The stress bench is not built yet and stands in the open-items list.
    * - S3
      - Sign-off extracted capacitance only, although R and C extraction is required. A local interconnect of 50 Ohm on each of the six switch nodes loses about 25 uW, so a reported PCE of 32% could really be 29.5%.
      - serious
@@ -78,12 +78,12 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The stress margin quoted for the rail-referenced chain was stale, and stage 1 carries the most. At tt with 4 um switches, 2.45 V a pin gave +5 dBm into 100 kOhm with a worst VGD of 4.66 V settled and 5.23 V at start-up, and about 5.1 V into 1 MOhm and an open load.
      - serious
      - The stress is taken over the whole transient from rest and named by stage and instance, and the sizing balances PCE against the amplitude at +5 dBm at every corner. The sizing script screens every candidate from rest and settled at ss 125 C into 1 TOhm.
-     - The width study ran each load from rest at sf 27 C, ss -40 C, ss 125 C and ff -40 C. Without a limiter the chosen 4 um NMOS and 14 um PMOS reach a worst gate voltage of 5.19 to 5.25 V into 100 kOhm, 5.57 to 5.66 V into 1 MOhm and 5.62 to 5.71 V into an open load, always on a stage-1 PMOS, worst at ss 125 C. The earlier 3 um switches reached 6.24 V there. Settled and start-up peaks agree within 0.11 V at the chosen sizes. The stress bench and the limiter are not built yet and stand in the open-items list.
+     - The width study ran each load from rest at sf 27 C, ss -40 C, ss 125 C and ff -40 C. Without a limiter the chosen 4 um NMOS and 14 um PMOS reach a worst gate voltage of 5.19 to 5.25 V into 100 kOhm, 5.57 to 5.66 V into 1 MOhm and 5.62 to 5.71 V into an open load, always on a stage-1 PMOS, worst at ss 125 C. The earlier 3 um switches reached 6.24 V there. Settled and start-up peaks agree within 0.11 V at the chosen sizes. With the limiter the worst gate voltage falls to 5.12 to 5.38 V into an open load over the fifteen corners (row M2). The stress bench is not built yet and stands in the open-items list.
    * - R2
      - A limiter on VOUT has no threshold window and barely lowers the stress. Nine diode-connected PMOS on VOUT lowered the worst VGD by 0.02 to 0.16 V, because the stress follows the amplitude, and their threshold moved about 3 V from -40 to 125 C.
      - serious
      - No VOUT limiter. The margin is won with the stage sizes and an amplitude limiter across the RF pins, whose loss counts in PCE and PR #1.
-     - The width study ran the plan's tracking shunt across RFP and RFN in a deep-n-well pocket on hi(1), with its p-well and deep n-well junctions modelled. At the chosen widths it lowered the open-load gate voltage by 0.11 V at sf 27 C and 0.06 V at ss 125 C, not at all at ss -40 C, and its own transistors saw up to 5.55 V between drain and source (the VDS peak rose from at most 4.77 V without it), so it meets neither stress row. The limiter issue draws and sizes the limiter that does.
+     - The width study ran the plan's tracking shunt across RFP and RFN in a deep-n-well pocket on hi(1), with its p-well and deep n-well junctions modelled. At the chosen widths it lowered the open-load gate voltage by 0.11 V at sf 27 C and 0.06 V at ss 125 C, not at all at ss -40 C, and its own transistors saw up to 5.55 V between drain and source (the VDS peak rose from at most 4.77 V without it), so it meets neither stress row. The mirrored shunt of rows V4 and M2 replaces it.
    * - V2
      - Into an open load, +5 dBm delivered makes the amplitude a measure of internal loss, so a lever that cuts loss raises the stress. 20% less loss at ss 125 C raises the amplitude from 2.9 V to about 3.24 V.
      - serious
@@ -94,5 +94,16 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - serious
      - Sensitivity and PR #1 at ss -40 C and the MiM corners stay in the loop, and an element acting only at high amplitude is preferred.
      - C3 stays at 0.3 pF. The model showed the same trade for C1: at 0.3 pF it lowered the loss but raised the gate voltage from rest at ss 125 C into 1 TOhm from 5.46 V to 6.14 V, so C1 stays at 0.8 pF. The width study's 1 MOhm sensitivity at ss -40 C is -21.9, -20.9 and -20.0 dBm for the 2/6, 3/10 and 4/14 um switches without a limiter. The MiM corners and the crossings run are not made yet.
+
+   * - V4
+     - An amplitude limiter's turn-on spread is wider than its window, and a limiter in ``rect3`` alone flatters the reverse-charge proof. The window between the 100 kOhm drive at PR #1's upper edge and the open-load drive at +5 dBm is about 0.6 V, a diode stack moves about 1.8 V over corners, and ``rect3`` would run about 9% lower in drive than ``base3``.
+     - serious
+     - The limiter's shunts mirror a reference current, so their own threshold cancels, and the reference is set by two long PMOS diodes from hi1. ``base3`` carries the same limiter on its own hi1.
+     - The limiter study (Sizing, section Limiter) ran ``rect3`` with and without the limiter at all fifteen corners. The limiter took 0.40 to 0.48 mW at +5 dBm into 100 kOhm at every corner, where exploratory runs of a diode stack spread from 0.010 to 0.67 mW, and it held the open-load drive at +5 dBm to 2.58 to 2.77 V a pin. PCE at +5 dBm into 100 kOhm fell by 1.9 to 2.1 points, to 20.04% at worst (ff 125 C), and the 1 MOhm sensitivity moved by at most 0.004 dB. ``tests/tcl/netlist.test`` checks that ``base3`` carries the same limiter on its own hi1. The reverse-charge bench (part 5) is not built yet.
+   * - M2
+     - Of the stress levers, only an amplitude limiter meets the row, and one with wells on the RF pins shorts the source. With the n-well diodes of a PMOS stack on RFP and RFN modelled, the pins' swing below VSS shorts the source.
+     - serious
+     - Every NMOS of the limiter sits in one isolated p-well, the shunts' common source, inside a deep n-well on hi1, and its PMOS sit in an n-well on hi1, so no junction of an RF pin reaches the substrate. Its PCE cost at +5 dBm into 100 kOhm counts in PR #1.
+     - ``tests/tcl/netlist.test`` finds no transistor of ``rect3`` or ``base3`` with an n+ diffusion on RFP or RFN over the substrate or an n-well on a pin, and it catches a planted case of each. The leaf cell ``limiter`` (107 um2) is clean in drc, lvs and pex under ``signoff run``. With the limiter the schematic's worst gate voltage at +5 dBm into an open load from rest is 5.38 V (stage 1's MP1 at ss 27 C) and the worst VDS 5.38 V (the limiter's M1 at ss 125 C), so both stress rows hold at every corner before extraction. The stress bench on the extracted chain is not built yet.
 
 The first review also found much of the plan sound. The stage connections, body ties and well potentials rectify and stack as intended. The direction of D1 and the phasing of C3 and C4 match the review (Recent Development of High-PCE CMOS RF-DC Rectifier With Wide PIN Dynamic Range), Section VII.C, and the MiM top plates face the switch and gate nodes. The link budget gives 898.1 MHz and 900.6 MHz, and the ripple on CL at 100 kOhm is 0.28%. Stress at +5 dBm into 100 kOhm with 8 um switches peaked at 4.26 V to 4.44 V (the VGD of MP1) at tt and ff -40 C. The dnwell.3 and nwell.7 spacings are sound, and Magic extracts no parasitic well diodes that would disturb LVS.

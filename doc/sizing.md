@@ -59,7 +59,7 @@ Both worked cases imply a carrier near 900 MHz.
 
 ## Schematics
 
-`make` writes `build/spice/rect3.spice` and `build/spice/base3.spice` from `design/rect3.tcl`, and `make views` copies them into `views/`, where they are committed. The README lists their ports. Each capacitor is a set of equal square `cap_mim_m3_1` units, sized by `lustretile::mim_plan` from the kit's 2 fF/um2 over the capm grown by 0.15 um a side.
+`make` writes `build/spice/rect3.spice` and `build/spice/base3.spice` from `design/rect3.tcl`, and `make views` copies them into `views/`, where they are committed. The README lists their ports. Both carry the limiter of section Limiter, so a smoke run of either now includes it. Each capacitor is a set of equal square `cap_mim_m3_1` units, sized by `lustretile::mim_plan` from the kit's 2 fF/um2 over the capm grown by 0.15 um a side.
 
 | Capacitor | Value | Units | Side | Drawn value |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ with the amplitude and load of each row. A run took 40 to 55 s of wall time on t
 
 At 1.1 V a pin the stage voltage is VOUT / 3 = 1.062 V, and the largest capacitor voltage is 1.28 times that, on stage 2's C3. Stage 2's bias capacitors hold the most, because g1 sits about one PMOS threshold below its rail. VOUT at 1 us agreed with VOUT at 2 us within 0.1 mV in every row. The worst gate voltage is the VGD of stage 1's MP2, between b1 and g2, as the architecture (Load stress) predicts.
 
-Interpolated linearly in dBm between the two rows that bracket +5 dBm, the worst VGD is 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, the worst VDS 3.98 V, 4.37 V and 4.42 V, and the largest capacitor voltage 3.51 V, 4.23 V and 4.32 V. So at tt, before extraction and without the amplitude limiter, the worst VGD passes the 5.5 V limit into 1 MOhm and into an open load, while every VDS stays under 5.5 V and every capacitor under 5.0 V. The stress bench, which will search for +5 dBm at every corner, and the limiter are listed in `signoff/pending`.
+Interpolated linearly in dBm between the two rows that bracket +5 dBm, the worst VGD is 5.28 V into 100 kOhm, 5.70 V into 1 MOhm and 5.75 V into an open load, the worst VDS 3.98 V, 4.37 V and 4.42 V, and the largest capacitor voltage 3.51 V, 4.23 V and 4.32 V. So at tt, before extraction and without the amplitude limiter, the worst VGD passes the 5.5 V limit into 1 MOhm and into an open load, while every VDS stays under 5.5 V and every capacitor under 5.0 V. The limiter (section Limiter) brings these under the limit, and the stress bench, which will search for +5 dBm at every corner on the extracted chain, is listed in `signoff/pending`.
 
 ## Stage sizing
 
@@ -261,3 +261,83 @@ Every bias settles within the run, so the bleed removes the creep of tens of mic
 | 1.5 MOhm bleed, 1 pF hold capacitors | 1.39 to 2.64 us | 3.39 to 5.64 us | 6.39 to 7.14 us |
 
 The hand sizes at ss 125 C and ff -40 C settled every bias in 0.89 to 5.14 us. A smaller bleed shortens the upper stages but not stage 1, and smaller hold capacitors help little, so 2 us at -20 dBm is out of reach with these levers. The 1.5 MOhm bleed is kept because a 0.75 MOhm bleed doubles the bleed loss at the PCE peak, and the row stands in `signoff/pending` with these figures. The benches may start low-PIN steps from initial conditions on the rails and biases, and their settle test decides each step.
+
+## Limiter
+
+The limiter sits across RFP and RFN and takes power only near the top of the sweep, so that the drive that delivers +5 dBm into a light load stays low enough for the stress rows. It is a pair of NMOS shunts whose gate mirrors the current that a chain of PMOS diodes draws from hi1. The sizes are the `limiter` block of `design/rect3.tcl`, and the netlist generator puts the same subcircuit into `rect3` and `base3` (instance `XLIM` on RFP, RFN and hi1), so the reverse-charge comparison runs both at the same drive.
+
+| Instance | Device | Drain | Gate | Source | Body | Size |
+|---|---|---|---|---|---|---|
+| M1 | nfet_g5v0d10v5 | RFP | G | X | X | 4 fingers of 4 um, L 0.5 um |
+| M2 | nfet_g5v0d10v5 | RFN | G | X | X | 4 fingers of 4 um, L 0.5 um |
+| MR | nfet_g5v0d10v5 | G | G | X | X | 1 um, L 0.5 um |
+| MP1 | pfet_g5v0d10v5 | C1 | C1 | hi1 | hi1 | 1 um, L 4 um |
+| MP2 | pfet_g5v0d10v5 | G | G | C1 | hi1 | 1 um, L 4 um |
+
+The three NMOS share one isolated p-well, which is the net X, inside a deep n-well on hi1, and the two PMOS sit in an n-well on hi1. So an RF pin meets only the p-well X, through the n+ drains of M1 and M2, and no junction of RFP or RFN reaches the substrate, although the pins swing about one amplitude below VSS. X charges through those junctions to about the lower pin's trough. When one pin swings up, the other pin's shunt conducts backwards and holds X near the lower pin, and the upper shunt carries 16 times the current of MR, because both have the same gate-source voltage. The shunt's own threshold therefore cancels. MR's current flows from hi1 through MP1 and MP2, and it grows once hi1 - X, about 1.8 times the amplitude, passes two PMOS thresholds and one NMOS threshold. The long PMOS keep that current in strong inversion near the top of the sweep, where their gate-source voltage moves little with temperature.
+
+### Choice of circuit
+
+The stress is set by the drive amplitude, and the limiter cannot tell the loads apart by a rail. In exploratory runs of the chosen chain at ss 125 C and 2.7 V a pin, hi1 sat at 3.15 V into 100 kOhm and 3.36 V into an open load, and VOUT at 8.62 V and 9.34 V, because the chain's own loss dominates at that drive. So the limiter acts on the amplitude, and it must cost some PCE at the top of the sweep into 100 kOhm, where the drive for +5 dBm (2.5 to 2.75 V a pin) is only 5% to 10% under the largest drive that the stress rows allow into an open load.
+
+Without the limiter the worst gate voltage into an open load is about 1.42 V per volt of drive plus 1.57 V near the top. In exploratory runs of the chosen chain without the limiter at all fifteen corners, from rest at 2.6 V and 2.75 V a pin into 1 MOhm and 1 TOhm, it reached 5.40 V at 2.69 V a pin at -40 C, 2.73 V at 27 C and 2.83 V at 125 C. There the chain alone took 2.5 to 3.1 mW, so the limiter must take up to 0.61 mW at 2.69 V a pin at ss -40 C and ss 27 C to hold 5.40 V. A limiter whose current is exponential in a threshold cannot keep that over the corners. The candidates were run alone between ideal sources at every corner, with hi1 held at 1.24 times the amplitude:
+
+| Candidate | Power at 2.7 V a pin over the 15 corners |
+|---|---|
+| four diode-connected nfet_g5v0d10v5 each way, in one p-well | 0.010 to 0.67 mW (at 2.68 V) |
+| shunt pair with its gate two PMOS diodes below hi1 and a resistor to X | 0.96 to 3.09 mW |
+| shunt pair with its gate mirrored from MR, as built (20 um a side) | 0.65 to 1.05 mW |
+
+The plain shunt keeps the spread of its own threshold, and the diode stack multiplies its thresholds' spread by working in weak inversion. The mirror removes the shunt's threshold and keeps only the spread of the two PMOS. A cascode on each shunt, with its gate on VSS, would halve the shunts' drain-source voltage, but its middle node swings with the pin at every drive and took up to 18 uW at 1.1 V a pin, near the PCE peak, so it is not used. The shunts' drain-source voltage is about twice the amplitude less 0.15 V, and it stays under the switches' worst gate voltage at every drive that the stress rows allow. These exploratory runs came from scratch ngspice decks written before the study script, and the decks are not kept in the repository.
+
+### Corner table
+
+`tclsh sizing/limiter_study.tcl -jobs 5` runs the `rect3` schematic of `design/rect3.tcl` with and without the limiter at all fifteen corners, outside CI. The command took 73 minutes of wall time for 317 runs. Every +5 dBm figure is interpolated in dBm between two 1 us runs from rest that bracket +5 dBm within 0.4 dB, as in the width study. The stress is the worst |VGS| or |VGD|, and the worst |VDS|, of any transistor of the chain and the limiter over the whole run, start-up included. The sensitivity is the PIN at which VOUT reaches 1 V into 1 MOhm, interpolated between two 2 us runs from rest without the limiter that bracket 1 V, and the limiter runs at the same two drives. Its shift is the change of that PIN, and the limiter's current (the peak into RFP) and power (v times i summed over its three pins, from zero-volt sources in its pins) are read at the same point. At every corner one more run without the limiter, at the drive of the limited run just above +5 dBm into 100 kOhm, gives the limiter's power a second way, as the difference of PIN. The table with every figure and flag is `sizing/results/limiter_study.tsv`, copied from the run with its generator line.
+
+The first table gives the 1 MOhm sensitivity without and with the limiter, the limiter's peak current and power at that point, and the PCE at +5 dBm into 100 kOhm without and with it.
+
+| Corner | Sensitivity, without | with | Shift | Limiter peak current | Limiter power | PCE at +5 dBm, without | with | Limiter power at +5 dBm |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | -20.12 dBm | -20.12 dBm | 0.001 dB | 19.1 uA | 0.00526 uW | 24.1% | 22.1% | 0.441 mW |
+| tt 27 C | -20.88 dBm | -20.88 dBm | 0.001 dB | 17.3 uA | 0.00436 uW | 23.9% | 22.0% | 0.431 mW |
+| tt 125 C | -21.25 dBm | -21.24 dBm | 0.003 dB | 16.1 uA | 0.00657 uW | 23.0% | 21.0% | 0.419 mW |
+| ss -40 C | -20.27 dBm | -20.27 dBm | 0.001 dB | 20.4 uA | 0.00598 uW | 25.1% | 23.1% | 0.436 mW |
+| ss 27 C | -21.12 dBm | -21.12 dBm | 0.002 dB | 18.4 uA | 0.00493 uW | 24.9% | 22.9% | 0.426 mW |
+| ss 125 C | -21.63 dBm | -21.63 dBm | 0.003 dB | 16.5 uA | 0.00567 uW | 24.0% | 22.0% | 0.414 mW |
+| ff -40 C | -19.90 dBm | -19.90 dBm | 0.000 dB | 17.9 uA | 0.00462 uW | 23.1% | 21.2% | 0.451 mW |
+| ff 27 C | -20.55 dBm | -20.55 dBm | 0.001 dB | 16.3 uA | 0.0039 uW | 22.9% | 21.0% | 0.439 mW |
+| ff 125 C | -20.82 dBm | -20.82 dBm | 0.003 dB | 16 uA | 0.00801 uW | 21.9% | 20.0% | 0.425 mW |
+| sf -40 C | -17.79 dBm | -17.79 dBm | -0.000 dB | 18.9 uA | 0.00547 uW | 24.5% | 22.6% | 0.405 mW |
+| sf 27 C | -18.65 dBm | -18.65 dBm | 0.000 dB | 17.4 uA | 0.00537 uW | 24.4% | 22.5% | 0.402 mW |
+| sf 125 C | -19.22 dBm | -19.22 dBm | 0.004 dB | 17.5 uA | 0.0143 uW | 23.5% | 21.6% | 0.398 mW |
+| fs -40 C | -22.66 dBm | -22.65 dBm | 0.003 dB | 19.2 uA | 0.00492 uW | 23.7% | 21.6% | 0.477 mW |
+| fs 27 C | -23.17 dBm | -23.17 dBm | 0.003 dB | 17.5 uA | 0.00414 uW | 23.5% | 21.4% | 0.460 mW |
+| fs 125 C | -23.25 dBm | -23.25 dBm | 0.003 dB | 15.4 uA | 0.00377 uW | 22.4% | 20.4% | 0.439 mW |
+
+The second table gives, with the limiter, the drive that delivers +5 dBm into 1 MOhm and into an open load, the worst gate and drain-source voltages there, the largest MiM voltage into the open load, and the devices that hold the worst figures into the open load.
+
+| Corner | Drive, 1 MOhm | Gate | VDS | Drive, open | Gate | VDS | MiM | Worst gate device, open | Worst VDS device, open |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 2.612 V | 5.26 V | 5.11 V | 2.628 V | 5.29 V | 5.14 V | 4.29 V | stage 1 MP1, VGD | limiter M1 |
+| tt 27 C | 2.655 V | 5.26 V | 5.17 V | 2.672 V | 5.30 V | 5.20 V | 4.22 V | stage 1 MP1, VGD | limiter M2 |
+| tt 125 C | 2.698 V | 5.18 V | 5.23 V | 2.716 V | 5.21 V | 5.26 V | 4.03 V | stage 1 MP1, VGD | limiter M1 |
+| ss -40 C | 2.660 V | 5.34 V | 5.20 V | 2.677 V | 5.37 V | 5.23 V | 4.36 V | stage 1 MP1, VGD | limiter M2 |
+| ss 27 C | 2.707 V | 5.35 V | 5.27 V | 2.725 V | 5.38 V | 5.31 V | 4.29 V | stage 1 MP1, VGD | limiter M1 |
+| ss 125 C | 2.755 V | 5.29 V | 5.34 V | 2.774 V | 5.33 V | 5.38 V | 4.11 V | stage 1 MP2, VGD | limiter M1 |
+| ff -40 C | 2.562 V | 5.18 V | 5.00 V | 2.577 V | 5.21 V | 5.03 V | 4.22 V | stage 1 MP1, VGD | limiter M2 |
+| ff 27 C | 2.601 V | 5.18 V | 5.06 V | 2.617 V | 5.21 V | 5.09 V | 4.15 V | stage 1 MP1, VGD | limiter M1 |
+| ff 125 C | 2.641 V | 5.08 V | 5.11 V | 2.657 V | 5.12 V | 5.14 V | 3.95 V | stage 1 MP1, VGD | limiter M1 |
+| sf -40 C | 2.645 V | 5.31 V | 5.17 V | 2.661 V | 5.34 V | 5.20 V | 4.33 V | stage 1 MP1, VGD | limiter M1 |
+| sf 27 C | 2.687 V | 5.31 V | 5.23 V | 2.704 V | 5.35 V | 5.26 V | 4.26 V | stage 1 MP1, VGD | limiter M1 |
+| sf 125 C | 2.730 V | 5.23 V | 5.26 V | 2.748 V | 5.27 V | 5.30 V | 4.07 V | stage 1 MP1, VGD | limiter M1 |
+| fs -40 C | 2.577 V | 5.21 V | 5.03 V | 2.593 V | 5.24 V | 5.06 V | 4.25 V | stage 1 MP1, VGD | limiter M1 |
+| fs 27 C | 2.621 V | 5.21 V | 5.10 V | 2.638 V | 5.25 V | 5.13 V | 4.18 V | stage 1 MP1, VGD | limiter M1 |
+| fs 125 C | 2.665 V | 5.12 V | 5.16 V | 2.682 V | 5.16 V | 5.19 V | 3.98 V | stage 1 MP1, VGD | limiter M1 |
+
+At every corner the worst gate voltage with the limiter, from rest into an open load, is 5.12 to 5.38 V, and the worst VDS is 5.03 to 5.38 V, so both stress rows hold in the schematic at all fifteen corners with at least 0.11 V to spare. The worst gate voltage is 5.38 V on stage 1's MP1 at ss 27 C, and the worst VDS 5.38 V on the limiter's M1 at ss 125 C. Into 1 MOhm every figure is 0.03 to 0.04 V lower, and the largest MiM voltage is 4.36 V. The settled peaks are at most equal to the whole-run ones, and the gate voltage settles within 0.03 V of its start-up peak (ss 125 C). The limiter holds the open-load drive at 2.58 to 2.77 V a pin, against 2.75 to 2.95 V without it at the width study's four corners.
+
+The sensitivity moves by at most 0.004 dB (sf 125 C). At that drive the limiter takes 4 to 14 nW, and its peak current of 15 to 20 uA is the charging current of its drain junctions, almost all of it reactive. Every sensitivity run was still drifting by more than 0.2% over its second half at 2 us, so the sensitivity figures themselves read optimistic by that drift, but the limiter's runs are the same length at the same drives, so the shift stands.
+
+The limiter takes 0.40 to 0.48 mW at +5 dBm into 100 kOhm, and PCE there falls by 1.9 to 2.1 points at every corner, to 20.0% to 23.1%. The lowest is 20.04% at ff 125 C, just over PR #1's threshold of 20%, so there PR #1's upper edge sits near +5 dBm. Its power read from the sense sources agrees with the difference of PIN between the runs with and without it at the same drive within 0.5 uW at every corner (the check columns of the table), so the probes were compared with a second simulation at fifteen points. Near the PCE peak the limiter costs little. Single 1 us runs at 1.1 V a pin into 100 kOhm (`tclsh sizing/smoke.tcl -netlist build/limiter/netlists/rect3_limited.spice -amplitude 1.1 -rload 1e5 -corner ff -temp 125 -stop 1e-6`, and the same with `rect3_none.spice` and at sf 27 C) gave 41.68% against 41.86% at ff 125 C and 41.11% against 41.13% at sf 27 C.
+
+The figures are from the schematic. The limiter's layout is signed off as a leaf cell, but the chain is not laid out yet, so the extracted figures wait for `rect3`'s layout and the stress bench. Mismatch of MR against the shunts, which sets the mirror ratio, was not simulated, and the fixed-seed Monte Carlo stands in the open-items list.
