@@ -12,7 +12,11 @@ TCL_TESTS := $(wildcard tests/tcl/*.test)
 
 SIZING := sizing/size_stage.tcl sizing/stage_model.tcl sizing/ekv.tcl sizing/smoke.tcl sizing/stage_plan.tcl sizing/devices.tcl
 
-.PHONY: all sizes design cells netlists views test test-tcl test-python signoff clean
+# Remove a target whose recipe failed, so that a broken build is not
+# taken as up to date
+.DELETE_ON_ERROR:
+
+.PHONY: all sizes design cells netlists views ringcheck test test-tcl test-python signoff clean
 
 all: sizes cells netlists
 
@@ -34,6 +38,11 @@ build/cells.tsv: $(LIBRARY) design/rect3.tcl scripts/cells.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/cells.tcl > build/cells.log 2>&1 || { tail -n 40 build/cells.log; exit 1; }
 	@grep '^cell ' build/cells.log
 
+# Check the stage's guard rings and pocket
+ringcheck: cells
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) checks/ringcheck.tcl build/gds/stage.gds stage \
+		< /dev/null > build/ringcheck.log 2>&1; status=$$?; grep '^ringcheck:' build/ringcheck.log; exit $$status
+
 netlists: $(LIBRARY) design/rect3.tcl scripts/netlists.tcl
 	$(TCLSH) scripts/netlists.tcl
 
@@ -42,7 +51,7 @@ views: netlists
 	mkdir -p views
 	cp build/spice/rect3.spice build/spice/base3.spice views/
 
-test: all test-tcl test-python signoff
+test: all ringcheck test-tcl test-python signoff
 
 test-tcl: all
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/tcl/all.tcl

@@ -162,7 +162,7 @@ proc lustretile::bleed {params} {
         N [lmap v [list $last $lasty [expr {$last + $width}] [expr {$lasty + $head}]] {ongrid $v}]]
     dict for {port shape} $shapes {
         lassign $shape x1 y1 x2 y2
-        rect mcon [expr {$x1 + $edge}] [expr {$y1 + 0.08}] [expr {$x2 - $edge}] [expr {$y2 - 0.08}]
+        rect mcon [expr {$x1 + $edge}] [expr {$y1 + [r m1_mcon]}] [expr {$x2 - $edge}] [expr {$y2 - [r m1_mcon]}]
         rect m1 $x1 $y1 $x2 $y2
         pin $port m1 $x1 $y1 $x2 $y2
     }

@@ -18,3 +18,18 @@ proc lustretile::leaf_cells {sizes} {
         [dict create name limiter kind limiter params [dict get $sizes limiter]] \
     ]
 }
+
+# List the tiled cells for a size dict
+proc lustretile::tile_cells {sizes} {
+    set chosen [dict get $sizes chosen]
+    set pair [dict create]
+    foreach part {switch_n switch_p diode} {
+        dict set pair $part [dict get $chosen $part]
+    }
+    set stage $pair
+    foreach part {couple bias bleed} {
+        dict set stage $part [dict get $chosen $part]
+    }
+    return [list [dict create name pair kind pair params $pair] \
+        [dict create name stage kind stage params $stage]]
+}

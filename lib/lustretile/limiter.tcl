@@ -78,12 +78,6 @@ namespace eval lustretile {
     dict set rule m1_width 0.14
     dict set rule m2_space 0.14
     dict set rule mv_diff_space 0.3
-    dict set rule mv_diff_ntap 0.27
-    dict set rule mv_pdiff_ptap 0.76
-    dict set rule mv_well_enclose 0.33
-    dict set rule ptap_nwell 0.13
-    dict set rule dnwell_outside 0.4
-    dict set rule dnwell_inside 1.03
 }
 
 # Draw the limiter across RFP and RFN, fed from HI

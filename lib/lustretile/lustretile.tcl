@@ -12,7 +12,18 @@ namespace eval lustretile {
         mcon         0.17 \
         m1_space     0.14 \
         poly_endcap  0.13 \
+        poly_licon   0.05 \
+        poly_licon_end 0.08 \
+        li_licon_end 0.08 \
+        m1_mcon      0.03 \
+        m1_mcon_end  0.06 \
         mv_diff_tap  0.37 \
+        mv_diff_ntap 0.27 \
+        mv_pdiff_ptap 0.76 \
+        mv_well_enclose 0.33 \
+        ptap_nwell   0.13 \
+        dnwell_outside 0.4 \
+        dnwell_inside 1.03 \
     ]
 }
 
@@ -93,17 +104,30 @@ proc lustretile::tag {value} {
 # Open a fresh cell for drawing
 # A cell of the same name left in memory or on the search path from an
 # earlier build would keep its old subcells, so it is deleted first.
+# So are the cells that use it: a cell redrawn while an old parent still
+# holds it was written to GDS without its poly resistor implant.
 proc lustretile::begin {name} {
     variable magdir
     file mkdir $magdir
     addpath [file normalize $magdir]
     load lustretile_scratch -silent
-    if {[cellname list exists $name] ne "0"} {
-        cellname delete $name -noprompt
-    }
+    forget $name
     file delete [file join $magdir $name.mag]
     cellname create $name
     load $name -silent
+}
+
+# Delete a cell from memory with every cell that uses it
+proc lustretile::forget {name} {
+    if {[cellname list exists $name] eq "0"} {
+        return
+    }
+    foreach parent [cellname list parents $name] {
+        if {$parent ne $name} {
+            forget $parent
+        }
+    }
+    cellname delete $name -noprompt
 }
 
 # Write the open cell to GDS and return its record

@@ -41,11 +41,13 @@ proc lustretile::mos_column {kind x y w} {
 }
 
 # Draw a poly contact with its li, mcon and metal1, and return the metal1
+# li and metal1 take their wider overlap along x.
 proc lustretile::poly_contact {x1 y1 x2 y2} {
     rect pc $x1 $y1 $x2 $y2
-    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect li [expr {$x1 - [r li_licon_end]}] $y1 [expr {$x2 + [r li_licon_end]}] $y2
     rect mcon $x1 $y1 $x2 $y2
-    set metal [list [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]
+    set metal [list [expr {$x1 - [r m1_mcon_end]}] [expr {$y1 - [r m1_mcon]}] \
+        [expr {$x2 + [r m1_mcon_end]}] [expr {$y2 + [r m1_mcon]}]]
     rect m1 {*}$metal
     return $metal
 }
@@ -65,23 +67,27 @@ proc lustretile::mos_draw {kind w l nf diode} {
     set bus 0.26
     set m1space [r m1_space]
 
+    # stack the gate contact's metal1 one space over the drain bus
+    # The bar takes the poly's wider overlap of the contact along x, so
+    # its height is the contact and the narrow overlap on both sides.
+    set cy0 [expr {$w + $m1space + $bus + $m1space + [r m1_mcon]}]
+    set cy1 [expr {$cy0 + $licon}]
+    set barlow [expr {$cy0 - [r poly_licon]}]
+    set top [expr {$cy1 + [r poly_licon]}]
+
     # diffusion and gates
     rect [dict get $layers diff] 0 0 $right $w
-    set top [expr {$w + $m1space + $bus + $m1space + 0.03 + 0.17 + 0.03 + 0.08}]
     for {set j 0} {$j < $nf} {incr j} {
         set gx [expr {$enclose + $licon + $space + $j * $pitch}]
         mos_gate $kind $gx 0 $w $l [expr {-[r poly_endcap]}] $top
     }
 
     # gate bar with its contact
-    set barlow [expr {$top - 0.33}]
     set gx0 [expr {$enclose + $licon + $space}]
     set gx1 [expr {$gx0 + ($nf - 1) * $pitch + $l}]
     rect poly $gx0 $barlow $gx1 $top
-    set cy0 [expr {$barlow + 0.08}]
-    set cy1 [expr {$cy0 + $licon}]
-    set cx0 [expr {$gx0 + 0.08}]
-    set cx1 [expr {max($gx1 - 0.08, $cx0 + $licon)}]
+    set cx0 [expr {$gx0 + [r poly_licon_end]}]
+    set cx1 [expr {max($gx1 - [r poly_licon_end], $cx0 + $licon)}]
     set gate [poly_contact $cx0 $cy0 $cx1 $cy1]
 
     # source and drain columns
@@ -119,11 +125,12 @@ proc lustretile::mos_draw {kind w l nf diode} {
         [expr {min(-$tapspace, [lindex $sbus 1] - $m1space)}] \
         [expr {$right + $tapspace}] \
         [expr {max($cy1 + 0.235, [lindex $gate 3] + $m1space)}]]
-    return [dict create ports [dict create S $sbus D $dbus G $gate] keepout $keepout]
+    return [dict create ports [dict create S $sbus D $dbus G $gate] keepout $keepout \
+        bar [list $gx0 $barlow $gx1 $top]]
 }
 
-# Common body of the finger procedures
-proc lustretile::finger {proc kind prefix diode params} {
+# Check the parameters of a finger and fill in its defaults
+proc lustretile::finger_plan {proc kind prefix params} {
     set p [params $proc [dict create name "" w 4.0 l 0 nf 1 device $kind] $params]
     dict with p {}
     if {$device ne $kind} {
@@ -139,6 +146,13 @@ proc lustretile::finger {proc kind prefix diode params} {
     if {$name eq ""} {
         set name ${prefix}_w[tag $w]_l[tag $l]_nf$nf
     }
+    return [dict create name $name w $w l $l nf $nf]
+}
+
+# Common body of the finger procedures
+proc lustretile::finger {proc kind prefix diode params} {
+    set plan [finger_plan $proc $kind $prefix $params]
+    dict with plan {}
 
     begin $name
     set drawn [mos_draw $kind $w $l $nf $diode]
@@ -151,7 +165,8 @@ proc lustretile::finger {proc kind prefix diode params} {
     }
     set record [finish $name [concat [dict keys $ports] B] \
         [dict create device sky130_fd_pr__$kind w $w l $l nf $nf \
-            keepout [dict get $drawn keepout] shapes $ports]]
+            keepout [dict get $drawn keepout] shapes $ports \
+            gate [dict get $drawn ports G] bar [dict get $drawn bar]]]
     return $record
 }
 

@@ -84,6 +84,14 @@ proc lustretile::netlist::cell {entry} {
         limiter {
             return [join [limiter $name $params] \n]
         }
+        pair {
+            return [join [pair $name $params] \n]
+        }
+        stage {
+            set lines [bleed_merged ${name}_bleed [dict get $params bleed]]
+            lappend lines "" {*}[stage $name dfb $params]
+            return [join $lines \n]
+        }
         default {
             error "netlist: unknown cell kind '$kind'"
         }
@@ -160,22 +168,12 @@ proc lustretile::netlist::limiter {name params} {
     return $lines
 }
 
-# Subcircuit of one stage
-# Stage k takes P and N from stage k-1's switch nodes, so every
-# capacitor holds about one stage voltage.  The baseline gates each PMOS
-# switch from the opposite switch node and has no bias network.
-proc lustretile::netlist::stage {name style chosen} {
+# Device lines of the four switches
+# The baseline gates each PMOS switch from the opposite switch node.
+proc lustretile::netlist::switches {style chosen} {
     set mn [dict get $chosen switch_n]
     set mp [dict get $chosen switch_p]
-    set lines {}
-    if {$style eq "dfb"} {
-        lappend lines ".subckt $name P N lo hi a b VSS"
-    } else {
-        lappend lines ".subckt $name P N lo hi a b"
-    }
-
-    # switches
-    lappend lines {*}[mos MN1 "a b lo lo" nsw $mn]
+    set lines [mos MN1 "a b lo lo" nsw $mn]
     lappend lines {*}[mos MN2 "b a lo lo" nsw $mn]
     if {$style eq "dfb"} {
         lappend lines {*}[mos MP1 "a g1 hi hi" psw $mp]
@@ -184,6 +182,39 @@ proc lustretile::netlist::stage {name style chosen} {
         lappend lines {*}[mos MP1 "a b hi hi" psw $mp]
         lappend lines {*}[mos MP2 "b a hi hi" psw $mp]
     }
+    return $lines
+}
+
+# Device lines of the two bias diodes
+proc lustretile::netlist::diodes {chosen} {
+    set diode [dict get $chosen diode]
+    set lines [mos D1 "g1 g1 hi hi" dfb $diode]
+    lappend lines {*}[mos D2 "g2 g2 hi hi" dfb $diode]
+    return $lines
+}
+
+# Subcircuit of the cross-coupled pair with its bias diodes
+proc lustretile::netlist::pair {name chosen} {
+    set lines [list ".subckt $name a b g1 g2 lo hi"]
+    lappend lines {*}[switches dfb $chosen] {*}[diodes $chosen]
+    lappend lines ".ends $name"
+    return $lines
+}
+
+# Subcircuit of one stage
+# Stage k takes P and N from stage k-1's switch nodes, so every
+# capacitor holds about one stage voltage.  The baseline gates each PMOS
+# switch from the opposite switch node and has no bias network.
+proc lustretile::netlist::stage {name style chosen} {
+    set lines {}
+    if {$style eq "dfb"} {
+        lappend lines ".subckt $name P N lo hi a b VSS"
+    } else {
+        lappend lines ".subckt $name P N lo hi a b"
+    }
+
+    # switches
+    lappend lines {*}[switches $style $chosen]
 
     # coupling capacitors
     lappend lines {*}[mim_lines C1 a P [dict get $chosen couple]]
@@ -191,9 +222,7 @@ proc lustretile::netlist::stage {name style chosen} {
 
     # bias diodes, capacitors and bleeds
     if {$style eq "dfb"} {
-        set diode [dict get $chosen diode]
-        lappend lines {*}[mos D1 "g1 g1 hi hi" dfb $diode]
-        lappend lines {*}[mos D2 "g2 g2 hi hi" dfb $diode]
+        lappend lines {*}[diodes $chosen]
         lappend lines {*}[mim_lines C3 g1 N [dict get $chosen bias]]
         lappend lines {*}[mim_lines C4 g2 P [dict get $chosen bias]]
         lappend lines "XB1 g1 lo VSS ${name}_bleed"

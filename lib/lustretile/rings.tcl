@@ -51,8 +51,10 @@ proc lustretile::nring {params} {
 }
 
 # Deep-n-well pocket with its n-well ring and the p+ ring of its isolated p-well
-# The n-well ring straddles the deep n-well's edge by 0.4 um outside and
-# 1.03 um inside, and its n+ tap sits at its middle.
+# The n-well ring starts one tap-to-well space outside the p+ ring and
+# straddles the deep n-well's edge by 0.4 um outside and 1.03 um inside.
+# Its n+ tap keeps the MV tap-to-tap space from the p+ ring, which puts
+# it past the middle of the band.
 proc lustretile::pocket {params} {
     set p [params pocket {name "" w 3.0 h 3.0} $params]
     dict with p {}
@@ -68,9 +70,8 @@ proc lustretile::pocket {params} {
     set pport [ring_draw p $w $h $t]
 
     # deep n-well and its n-well ring
-    set gap 0.34
-    set inner [expr {$t + $gap}]
-    set band 1.43
+    set inner [expr {$t + [r ptap_nwell]}]
+    set band [expr {[r dnwell_outside] + [r dnwell_inside]}]
     set x1 [expr {-$inner - $band}]
     set y1 $x1
     set x2 [expr {$w + $inner + $band}]
@@ -78,10 +79,10 @@ proc lustretile::pocket {params} {
     pocket_wells $x1 $y1 $x2 $y2 [list [expr {-$inner}] [expr {-$inner}] \
         [expr {$w + $inner}] [expr {$h + $inner}]]
 
-    # n+ tap at the middle of the n-well band
-    set middle [expr {$inner + ($band - $t) / 2.0}]
-    set nport [ring_draw_at n [expr {-$middle}] [expr {-$middle}] \
-        [expr {$w + $middle}] [expr {$h + $middle}] $t]
+    # n+ tap one MV tap space out from the p+ ring
+    set offset [expr {$t + [r mv_pdiff_ptap]}]
+    set nport [ring_draw_at n [expr {-$offset}] [expr {-$offset}] \
+        [expr {$w + $offset}] [expr {$h + $offset}] $t]
 
     pin P m1 {*}$pport
     pin N m1 {*}$nport
@@ -100,8 +101,11 @@ proc lustretile::pocket_wells {x1 y1 x2 y2 hole} {
 }
 
 # Draw a tap ring with its clear area at (x1,y1) to (x2,y2)
-# Sides named in open (bottom, top, left, right) are left out.
-proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}}} {
+# Sides named in open (bottom, top, left, right) are left out.  Each
+# crossing {side from to} takes the metal1 and mcon off a side where a
+# metal1 wire of another net crosses it, and leaves the tap and li whole.
+# Returns the first metal1 piece of the bottom side.
+proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}} {crossings {}}} {
     variable ring_kinds
     set layers [dict get $ring_kinds $kind]
     set t $width
@@ -130,13 +134,52 @@ proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}}} {
         }
         rect [dict get $layers tap] {*}$side
         rect [dict get $layers contact] {*}$cut
-        rect mcon {*}$cut
         lassign $line c1 d1 c2 d2
         rect li $c1 $d1 $c2 $d2
-        rect m1 [expr {$c1 - 0.03}] [expr {$d1 - 0.03}] [expr {$c2 + 0.03}] [expr {$d2 + 0.03}]
+        set metal [list [expr {$c1 - 0.03}] [expr {$d1 - 0.03}] [expr {$c2 + 0.03}] [expr {$d2 + 0.03}]]
+        set gaps {}
+        foreach crossing $crossings {
+            lassign $crossing at from to
+            if {$at eq $place} {
+                lappend gaps [list [expr {$from - [r m1_space]}] [expr {$to + [r m1_space]}]]
+            }
+        }
+        set pieces [ring_pieces $place $metal $gaps 0]
+        foreach piece $pieces {
+            rect m1 {*}$piece
+        }
+        if {$place eq "bottom"} {
+            set port [lindex $pieces 0]
+        }
+        foreach piece [ring_pieces $place $cut $gaps [r m1_mcon_end]] {
+            rect mcon {*}$piece
+        }
     }
-    lassign [lindex $lines 0] c1 d1 c2 d2
-    return [list [expr {$c1 - 0.03}] [expr {$d1 - 0.03}] [expr {$c2 + 0.03}] [expr {$d2 + 0.03}]]
+    return $port
+}
+
+# Split a ring side's rectangle around gaps along its length
+# Each piece also stops short of a gap by inset.
+proc lustretile::ring_pieces {place shape gaps inset} {
+    lassign $shape x1 y1 x2 y2
+    set along [expr {$place in {bottom top}}]
+    set low [expr {$along ? $x1 : $y1}]
+    set high [expr {$along ? $x2 : $y2}]
+    set pieces {}
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap from to
+        if {$from - $inset > $low} {
+            lappend pieces [list $low [expr {$from - $inset}]]
+        }
+        set low [expr {max($low, $to + $inset)}]
+    }
+    if {$high > $low} {
+        lappend pieces [list $low $high]
+    }
+    return [lmap piece $pieces {
+        lassign $piece a b
+        expr {$along ? [list $a $y1 $b $y2] : [list $x1 $a $x2 $b]}
+    }]
 }
 
 # Place a finger inside a ring or pocket as one cell

@@ -100,7 +100,60 @@ test limiter-garbled {a shunt width that is not a number is refused} -body {
     attempt limiter-garbled {lustretile::limiter [limiter_sizes shunt {w 4x l 0.5 nf 4}]}
 } -result {1 {limiter: w of limiter part shunt is not a number: '4x'} 0}
 
+# Tile sizes from the catalog with one part replaced
+proc tile_sizes {kind part value} {
+    foreach entry [lustretile::tile_cells $::sizes] {
+        if {[dict get $entry kind] eq $kind} {
+            return [dict replace [dict get $entry params] $part $value]
+        }
+    }
+    error "no tile of kind $kind"
+}
+
+test pair-part {an unknown part of a pair is refused} -body {
+    attempt pair-part {lustretile::pair [tile_sizes pair fuse {w 1 l 0.5 nf 1}]}
+} -result {1 {pair: unknown part 'fuse'} 0}
+
+test pair-narrow {a pair with an NMOS just under the least width is refused} -body {
+    attempt pair-narrow {lustretile::pair [tile_sizes pair switch_n {w 0.415 l 0.9 nf 2}]}
+} -result {1 {pair switch_n: width 0.415 is under the least allowed 0.42} 0}
+
+test pair-missing {a pair with no diode sizes is refused} -body {
+    attempt pair-missing {lustretile::pair [dict remove [tile_sizes pair diode {}] diode]}
+} -result {1 {pair: no sizes for part 'diode'} 0}
+
+test mimarray-columns {an array of zero columns is refused} -body {
+    attempt mimarray-columns {lustretile::mimarray {c_pf 0.8 units 10 columns 0}}
+} -result {1 {mimarray: column count must be a whole number of at least 1, not '0'} 0}
+
+test mimarray-wide {an array of more columns than units is refused} -body {
+    attempt mimarray-wide {lustretile::mimarray {c_pf 0.3 units 4 columns 5}}
+} -result {1 {mimarray: 5 columns for 4 units} 0}
+
+test mimarray-small {an array whose units fall just under the capm width is refused} -body {
+    attempt mimarray-small {lustretile::mimarray {c_pf 0.0262 units 10 columns 2}}
+} -result {1 {mimarray: unit side 0.995 is under the least allowed 1.0} 0}
+
+test mimarray-least {an array of units at the capm width is drawn} -body {
+    lassign [attempt mimarray-least {lustretile::mimarray {c_pf 0.0265 units 10 columns 2}}] failed record
+    list $failed [dict get $record side]
+} -result {0 1.000}
+
+test stage-garbled {a stage with a garbled coupling capacitance is refused before drawing} -body {
+    attempt stage-garbled {lustretile::stage [tile_sizes stage couple {c_pf 0.8x units 10}]}
+} -result {1 {stage couple: parameter 'c_pf' is not a number: '0.8x'} 0}
+
+test stage-bleed {a stage whose bleed gives no resistance is refused} -body {
+    attempt stage-bleed {lustretile::stage [tile_sizes stage bleed {ohm 1.5e6}]}
+} -result {1 {stage: the bleed sizes must be r_ohm alone, not 'ohm 1.5e6'} 0}
+
+test stage-short {a stage with a PMOS diode just under the least length is refused} -body {
+    attempt stage-short {lustretile::stage [tile_sizes stage diode {w 1 l 0.495 nf 1}]}
+} -result {1 {stage diode: length 0.495 is under the least allowed 0.5} 0}
+
 # Same dict, same bytes
+# Each build runs in a Magic process of its own, because a second build
+# in one process reuses what the first left in memory.
 proc bytes {path} {
     set channel [open $path rb]
     set data [read $channel]
@@ -108,12 +161,27 @@ proc bytes {path} {
     return $data
 }
 
-foreach entry [lustretile::leaf_cells $sizes] {
-    set name [dict get $entry name]
-    test repeat-$name "$name gives the same GDS bytes twice" -body {
-        set first [lindex [attempt once {lustretile::build $entry}] 1]
-        set second [lindex [attempt twice {lustretile::build $entry}] 1]
-        expr {[bytes [dict get $first gds]] eq [bytes [dict get $second gds]]}
+proc fresh {folder} {
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set path [file join $::work $folder]
+    file delete -force $path
+    exec magic -dnull -noconsole -rcfile $rcfile scripts/cells.tcl $path < /dev/null >& [file join $::work $folder.log]
+    set cells {}
+    foreach line [lrange [split [string trim [bytes [file join $path cells.tsv]]] \n] 1 end] {
+        lappend cells [lindex [split $line \t] 0]
+    }
+    return $cells
+}
+
+set built {}
+test fresh-builds {two fresh builds list the same cells} -body {
+    set ::built [fresh first]
+    expr {$::built eq [fresh second] && [llength $::built] > 0}
+} -result 1
+
+foreach name $built {
+    test repeat-$name "$name gives the same GDS bytes in two fresh builds" -body {
+        expr {[bytes [file join $work first gds $name.gds]] eq [bytes [file join $work second gds $name.gds]]}
     } -result 1
 }
 
@@ -127,7 +195,7 @@ proc subckt_pins {text name} {
     error "no subcircuit $name"
 }
 
-foreach entry [lustretile::leaf_cells $sizes] {
+foreach entry [concat [lustretile::leaf_cells $sizes] [lustretile::tile_cells $sizes]] {
     set name [dict get $entry name]
     test ports-$name "$name has the ports of its schematic" -body {
         set record [lindex [attempt ports {lustretile::build $entry}] 1]

@@ -1,0 +1,492 @@
+# Tiled cells of the rectifier
+
+namespace eval lustretile {
+    variable rule
+
+    # via1 as Magic draws it, and the metal2 wires between tiles
+    dict set rule via1 0.26
+    dict set rule via1_end 0.03
+    dict set rule m2_width 0.26
+    dict set rule poly_space 0.21
+
+    # Magic grows HVNTM 0.185 um round MV n-diffusion and bridges gaps
+    # under 0.7 um.  Between two native fingers in different cells it
+    # paints the bridge in the parent, where the native device's block
+    # does not reach, and leaves a sliver that fails hvntm.1.
+    dict set rule nvt_space 1.07
+}
+
+# Place a cell's instance with its origin at (x,y)
+# orient is one of 0, v (upside down), h (sideways) and 180, as in getcell.
+proc lustretile::place {record x y orient id} {
+    set x [ongrid $x]
+    set y [ongrid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq "0"} {
+        getcell [dict get $record name] child 0 0
+    } else {
+        getcell [dict get $record name] $orient child 0 0
+    }
+    identify $id
+    return [dict create x $x y $y orient $orient]
+}
+
+# Move a rectangle of a placed cell into the parent's coordinates
+proc lustretile::moved {placement shape} {
+    dict with placement {}
+    lassign $shape x1 y1 x2 y2
+    switch -- $orient {
+        0 {set points [list $x1 $y1 $x2 $y2]}
+        v {set points [list $x1 [expr {-$y1}] $x2 [expr {-$y2}]]}
+        h {set points [list [expr {-$x1}] $y1 [expr {-$x2}] $y2]}
+        180 {set points [list [expr {-$x1}] [expr {-$y1}] [expr {-$x2}] [expr {-$y2}]]}
+        default {error "moved: unknown orientation '$orient'"}
+    }
+    lassign $points a b c d
+    return [lmap v [list [expr {min($a, $c) + $x}] [expr {min($b, $d) + $y}] \
+        [expr {max($a, $c) + $x}] [expr {max($b, $d) + $y}]] {ongrid $v}]
+}
+
+# Draw a via1 with its lower-left corner at (x,y)
+# Each metal overhangs the via on the axis given, x or y.
+proc lustretile::via1 {x y m1axis m2axis} {
+    set size [r via1]
+    set end [r via1_end]
+    set x2 [expr {$x + $size}]
+    set y2 [expr {$y + $size}]
+    foreach layer {m1 m2} axis [list $m1axis $m2axis] {
+        if {$axis eq "x"} {
+            rect $layer [expr {$x - $end}] $y [expr {$x2 + $end}] $y2
+        } else {
+            rect $layer $x [expr {$y - $end}] $x2 [expr {$y2 + $end}]
+        }
+    }
+    rect via1 $x $y $x2 $y2
+}
+
+# Check the part sizes of a tile against the parts it knows
+# Each part is checked by the plan of the cell that draws it, so that a
+# bad size is refused before any file is written.
+proc lustretile::tile_params {proc parts params} {
+    set given [dict remove $params name]
+    dict for {key value} $given {
+        if {$key ni $parts} {
+            error "$proc: unknown part '$key'"
+        }
+    }
+    foreach part $parts {
+        if {![dict exists $given $part]} {
+            error "$proc: no sizes for part '$part'"
+        }
+        set sizes [dict get $given $part]
+        if {[llength $sizes] % 2} {
+            error "$proc: sizes of part $part are not a list of keys and values: '$sizes'"
+        }
+        switch -- $part {
+            switch_n {finger_plan "$proc $part" nfet_05v0_nvt nsw $sizes}
+            switch_p {finger_plan "$proc $part" pfet_g5v0d10v5 psw $sizes}
+            diode {finger_plan "$proc $part" pfet_g5v0d10v5 dfb [dict merge {w 1.0} $sizes]}
+            couple - bias {mimarray_plan "$proc $part" [dict merge $sizes {columns 2}]}
+            bleed {
+                if {![dict exists $sizes r_ohm] || [dict size $sizes] != 1} {
+                    error "$proc: the bleed sizes must be r_ohm alone, not '$sizes'"
+                }
+                bleed_plan [dict create r [dict get $sizes r_ohm]]
+            }
+        }
+    }
+    return $given
+}
+
+# Cross-coupled pair with its bias diodes in one deep n-well
+# The NMOS switches sit in the isolated p-well, MN1 upside down under
+# MN2 so that their source buses face each other.  The PMOS switches
+# flank it in the n-well, each with its diode upside down on top, gate
+# bar over gate bar.  Two metal2 lines run up over the NMOS, a on the
+# left and b on the right, so the cross-coupling needs no crossing.
+proc lustretile::pair {params} {
+    set name pair
+    if {[dict exists $params name]} {
+        set name [dict get $params name]
+    }
+    set parts [tile_params pair {switch_n switch_p diode} $params]
+    set mn [nsw [dict get $parts switch_n]]
+    set mp [psw [dict get $parts switch_p]]
+    set diode [dfb [dict get $parts diode]]
+
+    begin $name
+    set ring 0.29
+    set via [r via1]
+    set end [r via1_end]
+
+    # stack the NMOS source to source
+    set mn1 [place $mn 0 0 v MN1]
+    set mn2 [place $mn 0 [r nvt_space] 0 MN2]
+    lassign [dict get $mn keepout] kx1 ky1 kx2 ky2
+    set clear [list $kx1 [expr {-$ky2}] $kx2 [expr {[dict get $mn2 y] + $ky2}]]
+    set lo [ring_draw_at p {*}$clear $ring]
+
+    # join both source buses to the p+ ring
+    set lower [moved $mn1 [dict get $mn shapes S]]
+    set upper [moved $mn2 [dict get $mn shapes S]]
+    rect m1 [expr {$kx1 - 0.06}] [lindex $lower 1] [expr {$kx2 + 0.06}] [lindex $upper 3]
+    set hole [lmap v $clear sign {-1 -1 1 1} {expr {$v + $sign * ($ring + [r ptap_nwell])}}]
+
+    # tie a and b over the NMOS
+    # A gate contact's metal1 is grown away from its drain bus to hold a
+    # via.
+    set nwidth [lindex [dict get $mn shapes D] 2]
+    set centre [expr {$nwidth / 2.0}]
+    set offset [expr {$centre - [lindex [dict get $mn shapes G] 0] - $end - $via}]
+    set lines [dict create a [expr {$centre - $offset}] b [expr {$centre + $offset - $via}]]
+    set gates [dict create a $mn2 b $mn1]
+    set drains [dict create a $mn1 b $mn2]
+    dict for {net x} $lines {
+        lassign [moved [dict get $drains $net] [dict get $mn shapes D]] dx1 dy1 dx2 dy2
+        via1 $x $dy1 x y
+        set gate [moved [dict get $gates $net] [dict get $mn shapes G]]
+        lassign $gate gx1 gy1 gx2 gy2
+        if {[dict get $gates $net orient] eq "v"} {
+            set gy1 [expr {$gy2 - $via}]
+        } else {
+            set gy2 [expr {$gy1 + $via}]
+        }
+        rect m1 $gx1 $gy1 $gx2 $gy2
+        via1 $x $gy1 x y
+        dict set lines $net [list $x [expr {min($dy1, $gy1) - $end}] [expr {max($dy2, $gy2) + $end}]]
+    }
+
+    # place the PMOS columns clear of the p+ ring
+    # The two gate bars of a column keep the poly space, and metal1
+    # joins their contacts.
+    set pwidth [lindex [dict get $mp shapes D] 2]
+    set space [r mv_pdiff_ptap]
+    set left [expr {$kx1 - $ring - $space - $pwidth}]
+    set right [expr {$kx2 + $ring + $space + $pwidth}]
+    set rise [expr {[lindex [dict get $mp bar] 3] + [r poly_space] + [lindex [dict get $diode bar] 3]}]
+    set middle [expr {([lindex $clear 1] + [lindex $clear 3]) / 2.0}]
+    set floor [ongrid [expr {$middle - $rise / 2.0}]]
+    set mp1 [place $mp $left $floor 0 MP1]
+    set d1 [place $diode $left [expr {$floor + $rise}] v D1]
+    set mp2 [place $mp $right $floor h MP2]
+    set d2 [place $diode $right [expr {$floor + $rise}] 180 D2]
+    foreach switch [list $mp1 $mp2] cell [list $d1 $d2] {
+        lassign [moved $switch [dict get $mp gate]] sx1 sy1 sx2 sy2
+        lassign [moved $cell [dict get $diode gate]] dx1 dy1 dx2 dy2
+        rect m1 [expr {max($sx1, $dx1)}] $sy2 [expr {min($sx2, $dx2)}] $dy1
+    }
+
+    # n+ ring, n-well and deep n-well round both columns
+    # lo leaves the p+ ring upward in metal1 and crosses the n+ ring's top.
+    set gap [r mv_diff_ntap]
+    set inner [list [expr {$left - $gap}] [expr {$floor - $gap}] \
+        [expr {$right + $gap}] [expr {$floor + $rise + $gap}]]
+    lassign $inner ix1 iy1 ix2 iy2
+    set outside [expr {$iy2 + $ring}]
+    set stem [list [expr {$centre - $via / 2.0}] [lindex $clear 3] [expr {$centre + $via / 2.0}] $outside]
+    set hi [ring_draw_at n {*}$inner $ring {} [list [list top [lindex $stem 0] [lindex $stem 2]]]]
+    rect m1 {*}$stem
+    set margin [expr {$ring + [r mv_well_enclose]}]
+    set well [list [expr {$ix1 - $margin}] [expr {$iy1 - $margin}] \
+        [expr {$ix2 + $margin}] [expr {$iy2 + $margin}]]
+    pocket_wells {*}$well $hole
+
+    # tie each PMOS drain to its line and run it out past the n+ ring
+    set shapes [dict create lo $stem hi $hi]
+    foreach net {a b} switch [list $mp1 $mp2] side {1 -1} {
+        lassign [moved $switch [dict get $mp shapes D]] dx1 dy1 dx2 dy2
+        set x [expr {$side > 0 ? $dx2 - $end - $via : $dx1 + $end}]
+        via1 $x $dy1 x y
+        lassign [dict get $lines $net] lx low high
+        rect m2 $lx $low [expr {$lx + $via}] [expr {max($high, $dy1 + $via)}]
+        set edge [expr {$side > 0 ? $ix1 - $ring : $ix2 + $ring}]
+        set shape [list [expr {min($edge, $lx)}] $dy1 [expr {max($edge, $lx + $via)}] [expr {$dy1 + $via}]]
+        rect m2 {*}$shape
+        dict set shapes $net $shape
+    }
+
+    # run g1 and g2 from each diode's drain out past the n+ ring
+    foreach net {g1 g2} cell [list $d1 $d2] side {1 -1} {
+        lassign [moved $cell [dict get $diode shapes D]] dx1 dy1 dx2 dy2
+        set x [expr {$side > 0 ? $dx2 - $end - $via : $dx1 + $end}]
+        via1 $x $dy1 x y
+        set shape [list $x [expr {$dy1 - $end}] [expr {$x + $via}] $outside]
+        rect m2 {*}$shape
+        dict set shapes $net $shape
+    }
+
+    # label the ports
+    dict for {port shape} $shapes {
+        pin $port [expr {$port in {lo hi} ? "m1" : "m2"}] {*}$shape
+    }
+    return [finish $name {a b g1 g2 lo hi} [dict create shapes $shapes \
+        well $well hole $hole parts [list $mn $mp $diode]]]
+}
+
+namespace eval lustretile {
+    variable rule
+
+    # capm space within one bottom plate
+    dict set rule capm_space 0.84
+}
+
+# Check the parameters of a MiM array and size its units
+proc lustretile::mimarray_plan {proc params} {
+    set p [params $proc {name "" c_pf 0.8 units 10 columns 2} $params]
+    dict with p {}
+    set plan [mim_plan $proc [dict create c_pf $c_pf units $units]]
+    count $proc "column count" $columns
+    if {$columns > $units} {
+        error "$proc: $columns columns for $units units"
+    }
+    if {$name eq ""} {
+        set name mimarray_[tag $c_pf]p_u${units}_c$columns
+    }
+    return [dict merge $plan [dict create name $name columns $columns]]
+}
+
+# Array of MiM units wired as one capacitor on one bottom plate
+# The units fill rows of columns from the bottom left.  One metal4 sheet
+# joins the top plates, and the metal3 bottom plate runs under the whole
+# array with the units' landing strip along its south edge.
+proc lustretile::mimarray {params} {
+    set plan [mimarray_plan mimarray $params]
+    dict with plan {}
+    set unit [mim [dict create w $side h $side]]
+
+    begin $name
+    set pitch [expr {$side + [r capm_space]}]
+    set rows [expr {($units + $columns - 1) / $columns}]
+
+    # place the units
+    set capms {}
+    for {set i 0} {$i < $units} {incr i} {
+        set x [expr {($i % $columns) * $pitch}]
+        set y [expr {($i / $columns) * $pitch}]
+        place $unit $x $y 0 C[expr {$i + 1}]
+        lappend capms [lmap v [list $x $y [expr {$x + $side}] [expr {$y + $side}]] {ongrid $v}]
+    }
+
+    # bottom plate under every unit
+    set edge [r capm_m3]
+    set width [expr {min($columns, $units) * $pitch - [r capm_space]}]
+    set height [expr {$rows * $pitch - [r capm_space]}]
+    set plate [lmap v [list [expr {-$edge}] [expr {-[r capm_landing]}] \
+        [expr {$width + $edge}] [expr {$height + $edge}]] {ongrid $v}]
+    rect m3 {*}$plate
+
+    # join the top plates row by row in one metal4 sheet
+    # Separate straps fail met4.5a, because each end lies within 0.4 um
+    # of a large plate and the two ends are only 0.04 um apart.
+    for {set row 0} {$row < $rows} {incr row} {
+        set first [expr {$row * $columns}]
+        set last [expr {min($first + $columns, $units) - 1}]
+        lassign [lindex $capms $first] x1 y1
+        lassign [lindex $capms $last] - - x2 y2
+        if {$row > 0} {
+            set y1 [expr {$y1 - [r capm_space]}]
+        }
+        rect m4 $x1 $y1 $x2 $y2
+    }
+
+    # ports on the first unit's top plate and the landing strip
+    set top [lindex $capms 0]
+    set bottom [list [lindex $plate 0] [lindex $plate 1] [lindex $plate 2] [ongrid [expr {-$edge}]]]
+    pin T m4 {*}$top
+    pin B m3 {*}$bottom
+    return [finish $name {T B} [dict create plan $plan side $side pitch $pitch \
+        capms $capms plate $plate shapes [dict create T $top B $bottom] parts [list $unit]]]
+}
+
+namespace eval lustretile {
+    variable rule
+
+    # stacked via2 and via3 on a metal3 pad, and the capm keepout round it
+    dict set rule via2 0.28
+    dict set rule via2_m2_end 0.045
+    dict set rule via2_m3 0.025
+    dict set rule via3 0.32
+    dict set rule pad_width 0.40
+    dict set rule pad_height 0.62
+    dict set rule capm_m3_other 1.34
+    dict set rule pad_strap 0.5
+}
+
+# Draw a metal2 to metal4 via stack on a metal3 pad centred on (x,y)
+proc lustretile::padstack {x y} {
+    set half2 [expr {[r via2] / 2.0}]
+    set half3 [expr {[r via3] / 2.0}]
+    set end [r via2_m2_end]
+    rect m3 [expr {$x - [r pad_width] / 2.0}] [expr {$y - [r pad_height] / 2.0}] \
+        [expr {$x + [r pad_width] / 2.0}] [expr {$y + [r pad_height] / 2.0}]
+    rect m2 [expr {$x - $half2 - $end}] [expr {$y - $half2}] [expr {$x + $half2 + $end}] [expr {$y + $half2}]
+    rect via2 [expr {$x - $half2}] [expr {$y - $half2}] [expr {$x + $half2}] [expr {$y + $half2}]
+    rect via3 [expr {$x - $half3}] [expr {$y - $half3}] [expr {$x + $half3}] [expr {$y + $half3}]
+    rect m4 [expr {$x - $half3 - 0.005}] [expr {$y - $half3 - 0.005}] \
+        [expr {$x + $half3 + 0.005}] [expr {$y + $half3 + 0.005}]
+}
+
+# Draw a metal2 via2 landing on a bottom plate's strip with its lower
+# edge at y, centred on x
+proc lustretile::landing {x y} {
+    set half [expr {[r via2] / 2.0}]
+    set end [r via2_m2_end]
+    rect m2 [expr {$x - $half - $end}] $y [expr {$x + $half + $end}] [expr {$y + [r via2]}]
+    rect via2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + [r via2]}]
+}
+
+# One rail-referenced stage with its capacitors and bleeds
+# The pair sits upside down in the middle under two bottom plates, P on
+# the left with C1 over C4 and N on the right with C2 over C3, which
+# leave a channel down the centre for the top plates' via stacks.  The
+# bleeds lie on the substrate under the bias arrays, outside the closed
+# p+ ring on VSS that runs round the deep n-well.
+#
+# Signals run in metal2 and the rails in metal1, which cross the rings
+# where their metal1 is cut.  a and b leave the pair at its sides and
+# run up to the top edge over P and N, which leave through the bottom
+# edge at the same x, and hi leaves at the top over lo, so that stages
+# stack on their ports.
+proc lustretile::stage {params} {
+    set name stage
+    if {[dict exists $params name]} {
+        set name [dict get $params name]
+    }
+    set parts [tile_params stage {switch_n switch_p diode couple bias bleed} $params]
+    set pair [pair [dict create switch_n [dict get $parts switch_n] \
+        switch_p [dict get $parts switch_p] diode [dict get $parts diode]]]
+    set couple [mimarray [dict merge [dict get $parts couple] {columns 2}]]
+    set bias [mimarray [dict merge [dict get $parts bias] {columns 2}]]
+    set bleed [bleed [dict create r [dict get $parts bleed r_ohm]]]
+
+    begin $name
+    set ring 0.29
+    set via [r via1]
+    set half [expr {[r capm_m3_other] + [r pad_width] / 2.0}]
+    set wire [r m2_width]
+
+    # place the bias arrays on the bottom edge and the coupling arrays over them
+    set landing [r capm_landing]
+    set arrays [dict create]
+    set floor $landing
+    foreach array [list $bias $couple] over {C4 C1} under {C3 C2} {
+        set width [lindex [lindex [dict get $array capms] end] 2]
+        set left [place $array [expr {-$half - $width}] $floor 0 $over]
+        set right [place $array [expr {$half + $width}] $floor h $under]
+        dict set arrays $over [list $left $array]
+        dict set arrays $under [list $right $array]
+        set floor [expr {$floor + [lindex [lindex [dict get $array capms] end] 3] + [r capm_space]}]
+    }
+    set top [expr {$floor - [r capm_space] + [r capm_m3]}]
+
+    # merge each side's two arrays into one bottom plate
+    foreach keys {{C4 C1} {C3 C2}} {
+        set plates [lmap key $keys {
+            lassign [dict get $arrays $key] placement record
+            moved $placement [dict get $record plate]
+        }]
+        rect m3 [tcl::mathfunc::min {*}[lmap plate $plates {lindex $plate 0}]] 0 \
+            [tcl::mathfunc::max {*}[lmap plate $plates {lindex $plate 2}]] $top
+    }
+
+    # place the bleeds under the bias arrays, their lo ends at the centre
+    lassign [dict get $bleed bbox] bx1 by1 bx2 by2
+    lassign [dict get $bleed keepout] kx1 ky1 kx2 ky2
+    set gap [expr {[r m1_space] + $wire / 2.0 + $bx2 - [lindex [dict get $bleed shapes N] 2]}]
+    set b1 [place $bleed [expr {-$gap - $bx2}] $by2 v B1]
+    set b2 [place $bleed [expr {$gap + $bx2}] $by2 180 B2]
+    set above [expr {$by2 - $ky1}]
+
+    # place the pair upside down over them inside the VSS ring
+    set keep [expr {max([r ptap_nwell], [r mv_pdiff_ptap] - [r mv_well_enclose])}]
+    lassign [dict get $pair well] wx1 wy1 wx2 wy2
+    set centre [expr {[lindex [dict get $pair shapes lo] 0] + $via / 2.0}]
+    set pairy [expr {$above + $ring + $keep + $wy2}]
+    set middle [place $pair [expr {-$centre}] $pairy v PAIR]
+    set well [moved $middle [dict get $pair well]]
+    set shapes [dict create]
+    foreach port {a b g1 g2 lo hi} {
+        dict set shapes $port [moved $middle [dict get $pair shapes $port]]
+    }
+
+    # close the VSS ring round the deep n-well, cut where the rails cross
+    lassign $well wx1 wy1 wx2 wy2
+    set stem [list [expr {-$via / 2.0}] [expr {$via / 2.0}]]
+    set vss [ring_draw_at p [expr {$wx1 - $keep}] [expr {$wy1 - $keep}] \
+        [expr {$wx2 + $keep}] [expr {$wy2 + $keep}] $ring {} \
+        [list [list bottom {*}$stem] [list top {*}$stem]]]
+
+    # run lo down to the bottom edge and across to both bleeds
+    lassign [dict get $shapes lo] lx1 ly1 lx2 ly2
+    rect m1 $lx1 0 $lx2 $ly2
+    set lo [list $lx1 0 $lx2 $via]
+    lassign [moved $b1 [dict get $bleed shapes N]] nx1 ny1 nx2 ny2
+    lassign [moved $b2 [dict get $bleed shapes N]] mx1 my1 mx2 my2
+    rect m1 $nx1 $ny1 $mx2 [expr {$ny1 + $via}]
+
+    # run hi up to the top edge
+    lassign [dict get $shapes hi] hx1 hy1 hx2 hy2
+    rect m1 [lindex $stem 0] $hy1 [lindex $stem 1] $top
+    set hi [list [lindex $stem 0] [expr {$top - $via}] [lindex $stem 1] $top]
+
+    # tie g1 and g2 to their bleeds and to the bias arrays across the channel
+    set pads [dict create]
+    set level [expr {$above - 2 * $via}]
+    foreach net {g1 g2} cell [list $b1 $b2] side {-1 1} array {C3 C4} {
+        lassign [dict get $shapes $net] sx1 sy1 sx2 sy2
+        lassign [moved $cell [dict get $bleed shapes P]] px1 py1 px2 py2
+        set x [expr {($px1 + $px2 - $via) / 2.0}]
+        set y [expr {min($level, $py2 - [r via1_end] - $via)}]
+        via1 $x $y y x
+        rect m2 $sx1 $y $sx2 $sy1
+        rect m2 [expr {min($x, 0)}] $y [expr {max($x + $via, 0)}] [expr {$y + $wire}]
+        dict set pads $net [list [expr {$y + $wire / 2.0}] $array]
+        set level [expr {$y - 2 * $via - [r pad_height]}]
+    }
+
+    # run a and b out to their columns, up to the top edge and to their pads
+    set column [expr {[lindex $well 2] + $keep + $ring + 2.0}]
+    set level [expr {[lindex $well 3] + $keep + $ring + [r capm_m3_other]}]
+    set edges [dict create]
+    foreach net {a b} side {-1 1} array {C1 C2} {
+        lassign [dict get $shapes $net] sx1 sy1 sx2 sy2
+        set x [expr {$side * $column - $wire / 2.0}]
+        rect m2 [expr {min($x, $sx1)}] $sy1 [expr {max($x + $wire, $sx2)}] $sy2
+        rect m2 $x $sy1 [expr {$x + $wire}] $top
+        rect m2 [expr {min($x, 0)}] $level [expr {max($x + $wire, 0)}] [expr {$level + $wire}]
+        dict set pads $net [list [expr {$level + $wire / 2.0}] $array]
+        dict set edges $net [list $x [expr {$top - $via}] [expr {$x + $wire}] $top]
+        set level [expr {$level + 2 * $via + [r pad_height]}]
+    }
+
+    # stack the vias and strap each pad to its array's metal4 sheet
+    dict for {net place} $pads {
+        lassign $place y array
+        padstack 0 $y
+        lassign [dict get $arrays $array] placement record
+        set sheet [moved $placement [lindex [dict get $record capms] 0]]
+        set strap [expr {[r pad_strap] / 2.0}]
+        set inner [expr {[lindex $sheet 0] > 0 ? [lindex $sheet 0] : [lindex $sheet 2]}]
+        rect m4 [expr {min($inner, 0)}] [expr {$y - $strap}] [expr {max($inner, 0)}] [expr {$y + $strap}]
+    }
+
+    # land P and N on their plates' strips under a and b
+    foreach net {a b} port {P N} {
+        lassign [dict get $edges $net] ex1 ey1 ex2 ey2
+        set x [expr {($ex1 + $ex2) / 2.0}]
+        landing $x [r via2_m3]
+        dict set edges $port [list $ex1 0 $ex2 [expr {[r via2_m3] + [r via2]}]]
+        rect m2 {*}[dict get $edges $port]
+    }
+
+    # label the ports
+    set ports [dict create P [dict get $edges P] N [dict get $edges N] lo $lo hi $hi \
+        a [dict get $edges a] b [dict get $edges b] VSS $vss]
+    dict for {port shape} $ports {
+        pin $port [expr {$port in {lo hi VSS} ? "m1" : "m2"}] {*}$shape
+    }
+    return [finish $name {P N lo hi a b VSS} [dict create shapes $ports \
+        ring [list [expr {$wx1 - $keep - $ring}] [expr {$wy1 - $keep - $ring}] \
+            [expr {$wx2 + $keep + $ring}] [expr {$wy2 + $keep + $ring}]] \
+        parts [list $pair $couple $bias $bleed]]]
+}
