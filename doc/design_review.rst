@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, and V4 and M2 from the reviews of the limiter. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, V4 and M2 from the reviews of the limiter, and L1 from a random draw of shrunk dimensions in the leaf drawing code. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - ``ring_removed`` is caught by LVS as well, or by nothing. Removing the inner p+ ring of stage 2 floats its pocket, so LVS fails. Removing the outer VSS ring leaves every switch inside its own ring and pocket, so the planned ring check passes.
      - serious
      - The ring check also requires a closed p+ VSS ring around every deep-n-well pocket, and the fault is planted on that outer ring.
-     - Not built yet. The ring check and the ``ring_removed`` entry come with the tiling (part 3).
+     - ``checks/ringcheck.tcl`` (README, section Ring check) passes the stage, and ``tests/tcl/ringcheck.test`` holds it to a stage with a gap of one grid step cut in its VSS ring, a garbled file and small layouts that each break one rule. The ``ring_removed`` entry of ``signoff run`` leaves the stage's VSS ring out in a copy and is caught by ``make ringcheck``. In that copy the stage still passed drc and lvs (a run of ``signoff run`` with ``--only lvs,drc`` on the copy), so the ring check is the only check that sees it. The ring check has not yet run on the chain, which is not laid out.
    * - 6
      - Sizing for least on-resistance moves the wrong way. With 8 um switches PCE_PEAK is 27.2% at tt_27, 24.9% at sf_27 and 25.7% at ss_m40 before extraction. About half the absorbed power goes into gate and junction charge, which grows with width (33.1% at 4 um, 27.2% at 8 um, 20.4% at 16 um).
      - serious
@@ -53,7 +53,12 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The area budget left out capacitance and put every capacitor over the devices. The sizes add up to 10.6 pF, not 9 pF, which is about 5,300 um2 of capm and cannot sit over about 2,700 um2 of devices.
      - minor
      - Every capacitor is counted. The hold capacitors and CL sit beside the chain, and the bounding box is budgeted at 10,000 to 15,000 um2.
-     - ``make test`` compares the area that the procedures report for every leaf cell with KLayout's measure of its GDS (``checks/gds_area.py``). The area row of ``rect3`` comes with the tiling (part 3) and is not built yet.
+     - ``make test`` compares the area that the procedures report for every leaf and tiled cell with KLayout's measure of its GDS (``checks/gds_area.py``). One stage is 1,439.71 um2, of which its four MiM arrays (2.2 pF) cover 1,285.55 um2 (two of 468.49 um2 and two of 174.29 um2), and the pair and bleeds lie under them. The area row of ``rect3`` comes with the chain and is not built yet.
+   * - L1
+     - The leaf cells were drawn wider than the rules. A pocket's p+ ring could move 0.15 um closer to its n-well and still pass DRC (``nsw_pocket`` from 57.564 to about 53.1 um2), and a gate bar 0.03 um lower. The contact insets (a gate contact's metal1 overlap of its mcon, the licon inset in the gate bar, the mimcc inset and a bleed head's mcon inset) were guarded only by where Magic places its cuts.
+     - minor
+     - The pocket's p+ ring keeps 0.13 um from its n-well (diff/tap.11), and its n+ tap sits 0.76 um from the p+ ring (diff/tap.20), which puts it past the middle of the band (``nsw_pocket`` 51.154 um2). The gate bar takes the poly's 0.05 um overlap of its contact across the bar and 0.08 um along it (licon.8, licon.8a). Each inset is drawn at its rule: metal1 over a gate contact 0.03 um across and 0.06 um along it (m1.4, m1.5), the licon 0.08 um in from the bar's ends, the mimcc region 0.08 um inside the capm (Magic's capm.4 less via3.4), and a bleed head's mcon 0.03 um inside its metal1.
+     - The drc check of ``signoff run`` on every cell. A run outside CI cut each rule by 0.005 um in a copy (the pocket's tap-to-well space, the tap-to-tap space, the bar's narrow overlap and metal1's overlap of mcon) or set an inset to 0, then ran ``make cells`` and ``signoff run signoff/rect3.toml --only drc``. Every cut failed drc, and so did the licon inset and the mimcc inset at 0. The gate contact's metal1 overlap along the contact and the bleed head's mcon inset at 0 still passed drc, because Magic places the cuts inside the drawn region with room to spare, so these two stand on the drawing alone and no check guards them.
    * - S1
      - In the second review's schematic runs, with every stage fed in parallel from RFP and RFN, stage k's capacitors hold about k - 1/2 stage voltages and CL holds VOUT. At +5 dBm into 100 kOhm stage 3's C3 held 7.45 V at tt and 7.98 V at ss and 125 C, and CL held 8.46 V (about 10 V into an open load), against the 0 to 5.0 V that the SKY130 device documentation (MiM Capacitor, operating voltages) gives. No row checked capacitor voltage.
      - serious
@@ -68,7 +73,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Sign-off extracted capacitance only, although R and C extraction is required. A local interconnect of 50 Ohm on each of the six switch nodes loses about 25 uW, so a reported PCE of 32% could really be 29.5%.
      - serious
      - Every leaf cell that contains a transistor is extracted with resistance and capacitance (``parasitics = "rc"``). The MiM and bleed cells keep capacitance only, because Magic's resistance extraction can fail on a cell without a transistor.
-     - Fixed for the leaf cells in the sign-off configuration. The ``rect3`` entry will be extracted with R and C when ``rect3`` is laid out, and is not built yet.
+     - Fixed for the leaf cells, the pair and the stage in the sign-off configuration. The ``rect3`` entry will be extracted with R and C when ``rect3`` is laid out, and is not built yet.
    * - S4
      - Nothing fails when the DFB rectifier keeps more reverse charge per cycle than the baseline, although the proof requires less.
      - serious

@@ -430,9 +430,12 @@ proc lustretile::stage {params} {
     set hi [list [lindex $stem 0] [expr {$top - $via}] [lindex $stem 1] $top]
 
     # tie g1 and g2 to their bleeds and to the bias arrays across the channel
+    # Each pad's strap must land on its sheet, under the bias arrays' top.
     set pads [dict create]
-    set level [expr {$above - 2 * $via}]
-    foreach net {g1 g2} cell [list $b1 $b2] side {-1 1} array {C3 C4} {
+    set step [expr {2 * $via + [r pad_height]}]
+    set sheet [expr {[lindex [dict get $bias capms] end 3] + $landing}]
+    set level [expr {min($above - $step, $sheet - [r pad_strap] - $wire / 2.0)}]
+    foreach net {g1 g2} cell [list $b1 $b2] array {C3 C4} {
         lassign [dict get $shapes $net] sx1 sy1 sx2 sy2
         lassign [moved $cell [dict get $bleed shapes P]] px1 py1 px2 py2
         set x [expr {($px1 + $px2 - $via) / 2.0}]
@@ -441,12 +444,13 @@ proc lustretile::stage {params} {
         rect m2 $sx1 $y $sx2 $sy1
         rect m2 [expr {min($x, 0)}] $y [expr {max($x + $via, 0)}] [expr {$y + $wire}]
         dict set pads $net [list [expr {$y + $wire / 2.0}] $array]
-        set level [expr {$y - 2 * $via - [r pad_height]}]
+        set level [expr {$y - $step}]
     }
 
-    # run a and b out to their columns, up to the top edge and to their pads
-    set column [expr {[lindex $well 2] + $keep + $ring + 2.0}]
-    set level [expr {[lindex $well 3] + $keep + $ring + [r capm_m3_other]}]
+    # run a and b out to columns beside the VSS ring, up to the top edge
+    # and to their pads over the ring
+    set column [expr {[lindex $well 2] + $keep + $ring + [r m2_space] + $wire / 2.0}]
+    set level [expr {[lindex $well 3] + $keep + $ring + $step}]
     set edges [dict create]
     foreach net {a b} side {-1 1} array {C1 C2} {
         lassign [dict get $shapes $net] sx1 sy1 sx2 sy2
@@ -456,18 +460,16 @@ proc lustretile::stage {params} {
         rect m2 [expr {min($x, 0)}] $level [expr {max($x + $wire, 0)}] [expr {$level + $wire}]
         dict set pads $net [list [expr {$level + $wire / 2.0}] $array]
         dict set edges $net [list $x [expr {$top - $via}] [expr {$x + $wire}] $top]
-        set level [expr {$level + 2 * $via + [r pad_height]}]
+        set level [expr {$level + $step}]
     }
 
-    # stack the vias and strap each pad to its array's metal4 sheet
+    # stack the vias and strap each pad to the edge of its array's sheet
+    set strap [expr {[r pad_strap] / 2.0}]
     dict for {net place} $pads {
         lassign $place y array
         padstack 0 $y
-        lassign [dict get $arrays $array] placement record
-        set sheet [moved $placement [lindex [dict get $record capms] 0]]
-        set strap [expr {[r pad_strap] / 2.0}]
-        set inner [expr {[lindex $sheet 0] > 0 ? [lindex $sheet 0] : [lindex $sheet 2]}]
-        rect m4 [expr {min($inner, 0)}] [expr {$y - $strap}] [expr {max($inner, 0)}] [expr {$y + $strap}]
+        set edge [expr {$array in {C1 C4} ? -$half : $half}]
+        rect m4 [expr {min($edge, 0)}] [expr {$y - $strap}] [expr {max($edge, 0)}] [expr {$y + $strap}]
     }
 
     # land P and N on their plates' strips under a and b

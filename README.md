@@ -1,15 +1,17 @@
 # lustretile
 
-lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the link budget, the stage sizing from a loss budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the cross-coupled pair, the MiM arrays and one full stage tiled from them with a check of their guard rings, the link budget, the stage sizing from a loss budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
+| `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf and tiled cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
+| `make cells` | builds the cells alone, in about 2 seconds, and lists every cell with its area in `build/cells.tsv` |
+| `make ringcheck` | runs the ring check on the stage (section Ring check) |
 | `make design` | copies the generated size dict into `design/rect3.tcl`, the committed copy that the cells and netlists read |
 | `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
-| `make test` | builds, runs the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
+| `make test` | builds, runs the ring check on the stage, the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
 | `tclsh sizing/link_budget.tcl -distance 8` | prints the link budget of a tag at a distance, a path loss or a sensitivity (`doc/sizing.md`) |
 | `tclsh sizing/smoke.tcl -amplitude 1.1` | runs the `rect3` schematic once in ngspice and prints VOUT, PIN, PCE and the peak voltages (`doc/sizing.md`) |
 | `tclsh sizing/device_fit.tcl` | fits the switch devices of every corner to the model that the sizing uses and rewrites `sizing/devices.tcl` (about 5 minutes) |
@@ -54,12 +56,49 @@ Every procedure takes a dict of parameters, checks it before it draws anything, 
 | `nring` | n+ guard ring with its n-well | `w`, `h` | B |
 | `pocket` | deep n-well with its n-well ring, isolated p-well and p+ ring | `w`, `h` | P, N |
 | `limiter` | amplitude limiter across the RF pins, its NMOS in one isolated p-well and its PMOS in an n-well on HI | the `limiter` block of the size dict | RFP, RFN, HI |
+| `pair` | the four switches and both bias diodes in one deep n-well | `switch_n`, `switch_p` and `diode`, each `{w l nf}` | a, b, g1, g2, lo, hi |
+| `mimarray` | MiM units wired as one capacitor on one bottom plate | `c_pf`, `units`, `columns` | T, B |
+| `stage` | one rail-referenced stage with C1 to C4, both bleeds and a VSS ring | the parts of the `chosen` block: `switch_n`, `switch_p`, `diode`, `couple`, `bias`, `bleed` | P, N, lo, hi, a, b, VSS |
 
 A finger's sources are its even diffusion columns and its drains the odd ones, with the source bus below the diffusion, the drain bus above it and the gate bar on top. A switch is drawn as two fingers around one drain, which halves the junction on the RF node.
 
 The limiter is one deep-n-well pocket. Its p+ ring holds an isolated p-well on X, in which M1 and M2 share one diffusion of eight fingers with X in every other column, and the mirror device MR sits at the end of it on the last X column. The PMOS chain lies in the n-well band above the pocket, merged with the pocket's n-well ring on HI, whose n+ tap runs on the other three sides. So the n+ drains on RFP and RFN meet only the isolated p-well.
 
 The bleed is a high-resistance poly resistor rather than a long-channel MOS device. It must conduct at the lowest input power, where a stage swings only about 0.3 V, and a thick-oxide device driven by the stage's own swing would be off there.
+
+A pocket's p+ ring keeps the least tap-to-well space (0.13 um) from its n-well, and the n+ tap sits 0.76 um out from the p+ ring, past the middle of the n-well band, because that is the least space between an MV n+ tap and a p+ tap. A gate bar is as high as its contact with the poly's narrow overlap of 0.05 um on both sides, and takes the 0.08 um overlap along its length. The contact insets are drawn at their rules: metal1 overlaps a gate contact's mcon by 0.03 um across and 0.06 um along it, a bleed head's mcon sits 0.03 um inside its metal1, and the mimcc region sits 0.08 um inside the capm, Magic's rule for the region from which it places via3 0.14 um inside the capm.
+
+## Tiles
+
+A tiling procedure places leaf cells as instances and draws the rings, wells and wiring between them. It checks the sizes of every part before it draws anything, and its record lists the records of its parts under `parts`.
+
+`pair` holds the switches and both bias diodes of a stage in one deep n-well. The native NMOS sit in the isolated p-well on lo inside its p+ ring, MN1 upside down under MN2, so that their source buses face each other. They keep 1.07 um of diffusion between them, because Magic paints the HVNTM bridge between native fingers of two cells in the parent, where it leaves a sliver that fails hvntm.1. Two metal2 lines run over the NMOS: a joins MN1's drain to MN2's gate and b joins MN2's drain to MN1's gate, so the cross-coupling needs no crossing. The PMOS switches flank the p-well 0.76 um from its p+ ring, each with its diode upside down on top, and metal1 joins the two gate contacts of a column. Their n-well is the pocket's own n-well ring, so the pocket and the n-well need no space between them, and one n+ ring on hi runs round both columns. a and b leave at the sides in metal2, g1 and g2 at the top in metal2, and lo at the top in metal1 through a cut in the n+ ring's metal.
+
+`mimarray` draws a capacitor of `c_pf` as `units` equal square units in `columns` columns, 0.84 um apart on one metal3 bottom plate, with a landing strip for via2 along its south edge. One metal4 sheet joins the top plates row by row, because straps between the units fail met4.5a (each end lies within 0.4 um of a large plate and the two ends are 0.04 um apart).
+
+`stage` is 29.74 um by 48.41 um (1,439.71 um2), and its capacitors fill it. The P plate on the left holds C1 (10 units of 6.175 um, 0.8 pF) over C4 (4 units of 5.975 um, 0.3 pF), and the N plate on the right holds C2 over C3. A channel of 3.08 um between the plates holds the via stacks from metal2 to the four top plates, each 1.34 um from every capm. Under the plates lie the pair, upside down, and the two bleeds on the substrate under the bias arrays. A closed p+ ring on VSS runs round the pair's deep n-well, and the bleeds lie outside it. Signals run in metal2 and rails in metal1, which crosses a ring where the ring's metal1 is cut and its tap and li run on. The ports are placed so that stages stack: a and b reach the top edge right above P and N, and hi reaches the top edge right above lo.
+
+| Port | Layer | Place | Net |
+|---|---|---|---|
+| P | metal2 | bottom edge, x = -6.475 | bottom plate of C1 and C4, RFP in stage 1 and a(k-1) after it |
+| N | metal2 | bottom edge, x = 6.475 | bottom plate of C2 and C3, RFN in stage 1 and b(k-1) after it |
+| lo | metal1 | bottom edge, x = 0 | low rail, the NMOS sources and isolated p-well |
+| a | metal2 | top edge, x = -6.475 | switch node, the top plate of C1 |
+| b | metal2 | top edge, x = 6.475 | switch node, the top plate of C2 |
+| hi | metal1 | top edge, x = 0 | high rail, the PMOS sources, n-well and deep n-well |
+| VSS | metal1 | the outer p+ ring | substrate |
+
+Every capacitor is a single `cap_mim_m3_1` array, and none is stacked as m3_1 under m3_2, because none must hold more than 5.0 V. The largest MiM voltage of the limiter study, from rest at +5 dBm into an open load at all fifteen corners in the schematic, is 4.36 V at ss -40 C (Sizing, section Limiter). The stress bench is still to confirm it on the extracted chain (`rect3:spec:vcap_max` in `signoff/pending`).
+
+## Ring check
+
+Extraction and LVS see neither a guard ring nor a deep n-well, so `checks/ringcheck.tcl` checks them on the layout in Magic:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/ringcheck.tcl LAYOUT.gds CELL
+```
+
+It confirms that every switch lies inside a closed tap ring of its own type in its own well (p+ in the isolated p-well for an NMOS, n+ over the n-well for a PMOS), that every NMOS lies over a deep n-well inside a closed n-well ring, and that every deep n-well lies inside a closed p+ ring in the substrate on the net labelled VSS in the top cell. A ring counts as closed only where its tap diffusion is, so a gap of one 0.005 um step fails. The check prints each failure with the device, its instance and its position in um, and its last line is `ringcheck: PASS` or `ringcheck: FAIL`. It exits 1 on any failure, and also when it cannot read the layout or finds no transistor. A switch is any transistor inside a cell whose name begins with `nsw_`, `psw_` or `dfb_`, so a layout whose fingers were flattened or renamed has no switches to check. Only a label in the top cell names the VSS net.
 
 ## Sizes
 
@@ -90,9 +129,11 @@ A transistor finger cannot pass the full DRC alone, because its body has no tap,
 | `mim_unit` | one MiM unit |
 | `bleed_unit` | one bleed |
 | `limiter` | the amplitude limiter, whole |
+| `pair` | the cross-coupled pair with both bias diodes |
+| `stage` | one full stage with its capacitors, bleeds and VSS ring |
 
-The cells with transistors are extracted with resistance and capacitance. The MiM unit and the bleed are extracted with capacitance only, because Magic's resistance extraction can fail on a cell that holds no transistor.
+The cells with transistors, the pair and the stage among them, are extracted with resistance and capacitance. The MiM unit and the bleed are extracted with capacitance only, because Magic's resistance extraction can fail on a cell that holds no transistor.
 
 ## Tests
 
-The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file, that the same dict gives the same GDS bytes twice, and that every cell's ports match its schematic, the limiter's among them. The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stage's VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring.
