@@ -7,7 +7,7 @@ lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, se
 | Command | What it does |
 |---|---|
 | `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf and tiled cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
-| `make cells` | builds the cells alone, in about 2 seconds, and lists every cell with its area in `build/cells.tsv` |
+| `make cells` | builds the cells alone, in under a second, and lists every cell and every part of a tile with its area in `build/cells.tsv` |
 | `make ringcheck` | runs the ring check on the stage (section Ring check) |
 | `make design` | copies the generated size dict into `design/rect3.tcl`, the committed copy that the cells and netlists read |
 | `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
