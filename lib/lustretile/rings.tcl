@@ -104,7 +104,7 @@ proc lustretile::pocket_wells {x1 y1 x2 y2 hole} {
 # Sides named in open (bottom, top, left, right) are left out.  Each
 # crossing {side from to} takes the metal1 and mcon off a side where a
 # metal1 wire of another net crosses it, and leaves the tap and li whole.
-# Returns the first metal1 piece of the bottom side.
+# Returns the first metal1 piece of the bottom side, if it is drawn.
 proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}} {crossings {}}} {
     variable ring_kinds
     set layers [dict get $ring_kinds $kind]
@@ -128,6 +128,7 @@ proc lustretile::ring_draw_at {kind x1 y1 x2 y2 width {open {}} {crossings {}}} 
         [list [expr {$x1 - $t + $edge}] [expr {$y2 + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]] \
         [list [expr {$x1 - $t + $edge}] [expr {$y1 - $t + $edge}] [expr {$x1 - $edge}] [expr {$y2 + $t - $edge}]] \
         [list [expr {$x2 + $edge}] [expr {$y1 - $t + $edge}] [expr {$x2 + $t - $edge}] [expr {$y2 + $t - $edge}]]]
+    set port {}
     foreach place {bottom top left right} side $sides cut $cuts line $lines {
         if {$place in $open} {
             continue
