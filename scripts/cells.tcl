@@ -21,7 +21,7 @@ set failed [catch {
     set table [open [file join $folder cells.tsv] w]
     puts $table "cell\tarea_um2\tgds"
     set listed {}
-    foreach entry [concat [lustretile::leaf_cells $sizes] [lustretile::tile_cells $sizes]] {
+    foreach entry [lustretile::catalog $sizes] {
         set records [list [lustretile::build $entry]]
         while {[llength $records]} {
             set records [lassign $records record]

@@ -5,7 +5,7 @@ package require lustretile
 set sizes [source design/rect3.tcl]
 
 # Write one file a leaf cell
-foreach entry [concat [lustretile::leaf_cells $sizes] [lustretile::tile_cells $sizes]] {
+foreach entry [lustretile::catalog $sizes] {
     puts "netlist [lustretile::netlist::write $entry build/spice]"
 }
 

@@ -33,3 +33,8 @@ proc lustretile::tile_cells {sizes} {
     return [list [dict create name pair kind pair params $pair] \
         [dict create name stage kind stage params $stage]]
 }
+
+# List every cell that is built and signed off, leaf cells first
+proc lustretile::catalog {sizes} {
+    return [concat [leaf_cells $sizes] [tile_cells $sizes]]
+}

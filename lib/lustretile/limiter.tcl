@@ -72,7 +72,6 @@ namespace eval lustretile {
     # spacings that the limiter packs to, in um
     dict set rule poly_diff 0.075
     dict set rule poly_tap 0.055
-    dict set rule poly_pc 0.05
     dict set rule pc_diff 0.19
     dict set rule pc_pdiff 0.235
     dict set rule m1_width 0.14
@@ -211,7 +210,7 @@ proc lustretile::limiter_shunts {plan ring} {
 }
 
 # Stack a via1 strip on a contact column from low to high
-# Metal1 overhangs the strip's ends and metal2 its sides, as in via_draw.
+# Metal1 overhangs the strip's ends and metal2 its sides, as in via1.
 # Returns metal2's left and right edges.
 proc lustretile::limiter_strap {x low high} {
     set left [expr {$x + [r licon] / 2.0 - 0.13}]
@@ -253,7 +252,7 @@ proc lustretile::limiter_mirror {plan shunts} {
     set x2 [expr {max($first + $l - 0.08, $x1 + $licon)}]
     set y2 [expr {$low - [r pc_diff]}]
     set y1 [expr {$y2 - $licon}]
-    rect poly $first [expr {$y1 - [r poly_pc]}] [expr {$first + $l}] $low
+    rect poly $first [expr {$y1 - [r poly_licon]}] [expr {$first + $l}] $low
     set strip [poly_contact $x1 $y1 $x2 $y2]
 
     # run drains down and X up to the ring
@@ -280,7 +279,7 @@ proc lustretile::limiter_mirror {plan shunts} {
     # drop a via on the first drain
     set drain [expr {$first + $l + $space}]
     set via [list [expr {$drain + $licon / 2.0 - 0.13}] [expr {$top - $w / 2.0 - 0.13}]]
-    via_draw {*}$via
+    via1 {*}$via y x
     return [dict create width [expr {$edge + [r mv_diff_tap]}] via $via]
 }
 
@@ -331,9 +330,9 @@ proc lustretile::limiter_chain {plan start floor} {
         set last [expr {$first + ($nf - 1) * $pitch + $l}]
         for {set m 0} {$m < $nf} {incr m} {
             mos_gate $kind [expr {$first + $m * $pitch}] $bottom $w $l \
-                [expr {$y1 - [r poly_pc]}] [expr {$top + [r poly_endcap]}]
+                [expr {$y1 - [r poly_licon]}] [expr {$top + [r poly_endcap]}]
         }
-        rect poly $first [expr {$y1 - [r poly_pc]}] $last [expr {$y2 + [r poly_pc]}]
+        rect poly $first [expr {$y1 - [r poly_licon]}] $last [expr {$y2 + [r poly_licon]}]
         set strip [poly_contact [expr {$first - $space + 0.03 + $clearance + 0.06}] $y1 [expr {$last - 0.08}] $y2]
 
         # run drains down and sources up
@@ -363,7 +362,7 @@ proc lustretile::limiter_chain {plan start floor} {
 
     # drop a via on the last drain, clear of its contacts
     set via [list [expr {$drain + $licon / 2.0 - 0.13}] [expr {$y2 + 0.03}]]
-    via_draw {*}$via
+    via1 {*}$via y x
 
     # hand back the first column for HI
     set feed [list [expr {$start + $enclose - 0.03}] [expr {$bottom + $enclose - 0.03}] \

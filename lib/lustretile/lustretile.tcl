@@ -24,6 +24,8 @@ namespace eval lustretile {
         ptap_nwell   0.13 \
         dnwell_outside 0.4 \
         dnwell_inside 1.03 \
+        via1         0.26 \
+        via1_end     0.03 \
     ]
 }
 
@@ -58,12 +60,21 @@ proc lustretile::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Draw a via from metal1 to metal2 with its lower-left corner at (x,y)
-# Each metal overhangs the 0.26 um via by 0.03 um on one pair of sides.
-proc lustretile::via_draw {x y} {
-    rect m1 $x [expr {$y - 0.03}] [expr {$x + 0.26}] [expr {$y + 0.29}]
-    rect m2 [expr {$x - 0.03}] $y [expr {$x + 0.29}] [expr {$y + 0.26}]
-    rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}]
+# Draw a via1 with its lower-left corner at (x,y)
+# Each metal overhangs the via on the axis given, x or y.
+proc lustretile::via1 {x y m1axis m2axis} {
+    set size [r via1]
+    set end [r via1_end]
+    set x2 [expr {$x + $size}]
+    set y2 [expr {$y + $size}]
+    foreach layer {m1 m2} axis [list $m1axis $m2axis] {
+        if {$axis eq "x"} {
+            rect $layer [expr {$x - $end}] $y [expr {$x2 + $end}] $y2
+        } else {
+            rect $layer $x [expr {$y - $end}] $x2 [expr {$y2 + $end}]
+        }
+    }
+    rect via1 $x $y $x2 $y2
 }
 
 # Check a parameter dict against the keys a procedure knows

@@ -3,9 +3,7 @@
 namespace eval lustretile {
     variable rule
 
-    # via1 as Magic draws it, and the metal2 wires between tiles
-    dict set rule via1 0.26
-    dict set rule via1_end 0.03
+    # metal2 wires between tiles
     dict set rule m2_width 0.26
     dict set rule poly_space 0.21
 
@@ -45,23 +43,6 @@ proc lustretile::moved {placement shape} {
     lassign $points a b c d
     return [lmap v [list [expr {min($a, $c) + $x}] [expr {min($b, $d) + $y}] \
         [expr {max($a, $c) + $x}] [expr {max($b, $d) + $y}]] {ongrid $v}]
-}
-
-# Draw a via1 with its lower-left corner at (x,y)
-# Each metal overhangs the via on the axis given, x or y.
-proc lustretile::via1 {x y m1axis m2axis} {
-    set size [r via1]
-    set end [r via1_end]
-    set x2 [expr {$x + $size}]
-    set y2 [expr {$y + $size}]
-    foreach layer {m1 m2} axis [list $m1axis $m2axis] {
-        if {$axis eq "x"} {
-            rect $layer [expr {$x - $end}] $y [expr {$x2 + $end}] $y2
-        } else {
-            rect $layer $x [expr {$y - $end}] $x2 [expr {$y2 + $end}]
-        }
-    }
-    rect via1 $x $y $x2 $y2
 }
 
 # Check the part sizes of a tile against the parts it knows

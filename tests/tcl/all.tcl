@@ -195,7 +195,7 @@ proc subckt_pins {text name} {
     error "no subcircuit $name"
 }
 
-foreach entry [concat [lustretile::leaf_cells $sizes] [lustretile::tile_cells $sizes]] {
+foreach entry [lustretile::catalog $sizes] {
     set name [dict get $entry name]
     test ports-$name "$name has the ports of its schematic" -body {
         set record [lindex [attempt ports {lustretile::build $entry}] 1]
