@@ -16,7 +16,7 @@ SIZING := sizing/size_stage.tcl sizing/stage_model.tcl sizing/ekv.tcl sizing/smo
 # taken as up to date
 .DELETE_ON_ERROR:
 
-.PHONY: all sizes design cells netlists views ringcheck test test-tcl test-python signoff clean
+.PHONY: all sizes design cells chain netlists views ringcheck test test-tcl test-python signoff clean
 
 all: sizes cells netlists
 
@@ -38,10 +38,24 @@ build/cells.tsv: $(LIBRARY) design/rect3.tcl scripts/cells.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/cells.tcl > build/cells.log 2>&1 || { tail -n 40 build/cells.log; exit 1; }
 	@grep '^cell ' build/cells.log
 
-# Check the stage's guard rings and pocket
+# Check the guard rings and pockets of the stage and both chains
+RING_CELLS := stage rect3 base3
+
 ringcheck: cells
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) checks/ringcheck.tcl build/gds/stage.gds stage \
-		< /dev/null > build/ringcheck.log 2>&1; status=$$?; grep '^ringcheck:' build/ringcheck.log; exit $$status
+	@status=0; for cell in $(RING_CELLS); do \
+		echo "ringcheck $$cell"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) checks/ringcheck.tcl build/gds/$$cell.gds $$cell \
+			< /dev/null > build/ringcheck-$$cell.log 2>&1 || status=1; \
+		grep '^ringcheck:' build/ringcheck-$$cell.log; \
+	done; exit $$status
+
+# Build a DFB chain of STAGES stages from the same size dict
+STAGES ?= 3
+
+chain: $(LIBRARY) design/rect3.tcl scripts/chain.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/chain.tcl $(STAGES) build/chain$(STAGES) \
+		< /dev/null > build/chain$(STAGES).log 2>&1 || { tail -n 40 build/chain$(STAGES).log; exit 1; }
+	@grep '^chain ' build/chain$(STAGES).log
 
 netlists: $(LIBRARY) design/rect3.tcl scripts/netlists.tcl
 	$(TCLSH) scripts/netlists.tcl

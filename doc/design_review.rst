@@ -53,12 +53,17 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The area budget left out capacitance and put every capacitor over the devices. The sizes add up to 10.6 pF, not 9 pF, which is about 5,300 um2 of capm and cannot sit over about 2,700 um2 of devices.
      - minor
      - Every capacitor is counted. The hold capacitors and CL sit beside the chain, and the bounding box is budgeted at 10,000 to 15,000 um2.
-     - ``make test`` compares the area that the procedures report for every leaf and tiled cell with KLayout's measure of its GDS (``checks/gds_area.py``). One stage is 1,439.71 um2, of which its four MiM arrays (2.2 pF) cover 1,285.55 um2 (two of 468.49 um2 and two of 174.29 um2), and the pair and bleeds lie under them. The area row of ``rect3`` comes with the chain and is not built yet.
+     - ``make test`` compares the area that the procedures report for every leaf and tiled cell with KLayout's measure of its GDS (``checks/gds_area.py``). One stage is 1,439.71 um2, of which its four MiM arrays (2.2 pF) cover 1,285.55 um2 (two of 468.49 um2 and two of 174.29 um2), and the pair and bleeds lie under them. ``rect3`` is 58.44 um by 149.06 um (8,711.07 um2, ``make cells``): three stages in a column and the three hold arrays (2 pF each, 1,342.28 um2) in a column beside them, with the limiter under the lowest hold array. KLayout measures the same area within 0.001 um2, and the ``area`` row of ``signoff run`` passes against its 50,000 um2 limit.
    * - L1
      - The leaf cells were drawn wider than the rules. A pocket's p+ ring could move 0.15 um closer to its n-well and still pass DRC (``nsw_pocket`` from 57.564 to about 53.1 um2), and a gate bar 0.03 um lower. The contact insets (a gate contact's metal1 overlap of its mcon, the licon inset in the gate bar, the mimcc inset and a bleed head's mcon inset) were guarded only by where Magic places its cuts.
      - minor
      - The pocket's p+ ring keeps 0.13 um from its n-well (diff/tap.11), and its n+ tap sits 0.76 um from the p+ ring (diff/tap.20), which puts it past the middle of the band (``nsw_pocket`` 51.154 um2). The gate bar takes the poly's 0.05 um overlap of its contact across the bar and 0.08 um along it (licon.8, licon.8a). Each inset is drawn at its rule: metal1 over a gate contact 0.03 um across and 0.06 um along it (m1.4, m1.5), the licon 0.08 um in from the bar's ends, the mimcc region 0.08 um inside the capm (Magic's capm.4 less via3.4), and a bleed head's mcon 0.03 um inside its metal1.
      - The drc check of ``signoff run`` on every cell. A run outside CI cut each rule by 0.005 um in a copy (the pocket's tap-to-well space, the tap-to-tap space, the bar's narrow overlap and metal1's overlap of mcon) or set an inset to 0, then ran ``make cells`` and ``signoff run signoff/rect3.toml --only drc``. Every cut failed drc, and so did the licon inset and the mimcc inset at 0. The gate contact's metal1 overlap along the contact and the bleed head's mcon inset at 0 still passed drc, because Magic places the cuts inside the drawn region with room to spare, so these two stand on the drawing alone and no check guards them.
+   * - L2
+     - Magic left out implants that it grows on output from the third GDS write of a cell that it held in memory. The bleed's URPM was missing from ``rect3``, which LVS caught as a generic poly resistor, and the native NMOS finger's HVNTM was missing from ``nsw_pocket``, the pair and the stage, which every check passed.
+     - serious
+     - ``lustretile::finish`` saves each cell with its file path and reads the cell and every cell under it back from disk after each write, and a cell freshly read keeps its implants.
+     - ``checks/implants.py`` requires every poly resistor body inside URPM and every native gate inside HVNTM, through the hierarchy, and a test runs it on every cell that ``make cells`` writes. Its tests draw a marker that reaches exactly to the device, one that stops one grid step short and none, and a missing and a garbled file. Run on the GDS of the last commit before the fix, it fails ``nsw_pocket``, the pair and the stage.
    * - S1
      - In the second review's schematic runs, with every stage fed in parallel from RFP and RFN, stage k's capacitors hold about k - 1/2 stage voltages and CL holds VOUT. At +5 dBm into 100 kOhm stage 3's C3 held 7.45 V at tt and 7.98 V at ss and 125 C, and CL held 8.46 V (about 10 V into an open load), against the 0 to 5.0 V that the SKY130 device documentation (MiM Capacitor, operating voltages) gives. No row checked capacitor voltage.
      - serious
@@ -73,7 +78,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Sign-off extracted capacitance only, although R and C extraction is required. A local interconnect of 50 Ohm on each of the six switch nodes loses about 25 uW, so a reported PCE of 32% could really be 29.5%.
      - serious
      - Every leaf cell that contains a transistor is extracted with resistance and capacitance (``parasitics = "rc"``). The MiM and bleed cells keep capacitance only, because Magic's resistance extraction can fail on a cell without a transistor.
-     - Fixed for the leaf cells, the pair and the stage in the sign-off configuration. The ``rect3`` entry will be extracted with R and C when ``rect3`` is laid out, and is not built yet.
+     - Fixed for the leaf cells, the pair, the stage, ``rect3`` and ``base3`` in the sign-off configuration. The extracted ``rect3`` holds 3,110 resistors and 2,715 capacitors (``signoff run``, pex). No bench has run on it yet, so the wiring loss is not yet measured.
    * - S4
      - Nothing fails when the DFB rectifier keeps more reverse charge per cycle than the baseline, although the proof requires less.
      - serious

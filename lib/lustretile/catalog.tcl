@@ -19,7 +19,7 @@ proc lustretile::leaf_cells {sizes} {
     ]
 }
 
-# List the tiled cells for a size dict
+# List the tiled cells for a size dict, the rectifier and its baseline last
 proc lustretile::tile_cells {sizes} {
     set chosen [dict get $sizes chosen]
     set pair [dict create]
@@ -30,8 +30,17 @@ proc lustretile::tile_cells {sizes} {
     foreach part {couple bias bleed} {
         dict set stage $part [dict get $chosen $part]
     }
+    set chains {}
+    foreach name {rect3 base3} style {dfb base} {
+        set chain [dict create style $style stages [dict get $sizes stages] limiter [dict get $sizes limiter]]
+        set parts [expr {$style eq "dfb" ? {switch_n switch_p diode couple bias bleed} : {switch_n switch_p couple}}]
+        foreach part [concat $parts hold load] {
+            dict set chain $part [dict get $chosen $part]
+        }
+        lappend chains [dict create name $name kind chain params $chain]
+    }
     return [list [dict create name pair kind pair params $pair] \
-        [dict create name stage kind stage params $stage]]
+        [dict create name stage kind stage params $stage] {*}$chains]
 }
 
 # List every cell that is built and signed off, leaf cells first

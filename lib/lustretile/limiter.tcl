@@ -129,7 +129,8 @@ proc lustretile::limiter {params} {
     dict for {port shape} $shapes {
         pin $port m1 {*}$shape
     }
-    return [finish $name {RFP RFN HI} [dict create plan $plan shapes $shapes]]
+    return [finish $name {RFP RFN HI} [dict create plan $plan shapes $shapes \
+        straps [dict get $shunts straps] well [list $x1 $y1 $x2 $y2]]]
 }
 
 # Draw both shunts on one diffusion inside the p+ ring's clear area
@@ -203,8 +204,10 @@ proc lustretile::limiter_shunts {plan ring} {
         set bus [list [expr {[lindex $places 0] - 0.03}] $buslow [expr {[lindex $places end] + $licon + 0.03}] $bushigh]
         rect m1 {*}$bus
         set edges [dict get $straps $port]
-        rect m2 [lindex $edges 0] $drainlow [lindex $edges end] $drainhigh
+        set join [list [lindex $edges 0] $drainlow [lindex $edges end] $drainhigh]
+        rect m2 {*}$join
         dict set result $port $bus
+        dict set result straps $port $join
     }
     return $result
 }

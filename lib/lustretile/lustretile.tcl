@@ -141,6 +141,22 @@ proc lustretile::forget {name} {
     cellname delete $name -noprompt
 }
 
+# List a cell and every cell under it
+proc lustretile::descendants {name} {
+    set cells [list $name]
+    foreach child [cellname list children $name] {
+        if {$child eq "0" || $child eq $name} {
+            continue
+        }
+        foreach cell [descendants $child] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
+    }
+    return $cells
+}
+
 # Write the open cell to GDS and return its record
 proc lustretile::finish {name ports {extra {}}} {
     variable outdir
@@ -152,7 +168,16 @@ proc lustretile::finish {name ports {extra {}}} {
     gds nodatestamp yes
     gds write $path
     gds::clear_dates $path
-    save [file join $magdir $name]
+    cellname filepath $name [file normalize $magdir]
+    save
+
+    # read the written cells back from disk
+    # Magic drops the URPM implant of a poly resistor from the third GDS
+    # write of a cell that it holds in memory, so the bleed lost it in
+    # the chain.  A cell freshly read keeps it.
+    foreach cell [descendants $name] {
+        flush $cell
+    }
 
     set bbox [gds_bbox $path $name]
     lassign $bbox x1 y1 x2 y2

@@ -88,9 +88,18 @@ proc lustretile::netlist::cell {entry} {
             return [join [pair $name $params] \n]
         }
         stage {
-            set lines [bleed_merged ${name}_bleed [dict get $params bleed]]
-            lappend lines "" {*}[stage $name dfb $params]
+            set style [style $params]
+            set lines {}
+            if {$style eq "dfb"} {
+                lappend lines {*}[bleed_merged ${name}_bleed [dict get $params bleed]] ""
+            }
+            lappend lines {*}[stage $name $style $params]
             return [join $lines \n]
+        }
+        chain {
+            set sizes [dict create stages [dict get $params stages] \
+                chosen [dict remove $params stages style limiter] limiter [dict get $params limiter]]
+            return [rectifier $name $sizes [style $params]]
         }
         default {
             error "netlist: unknown cell kind '$kind'"
@@ -193,10 +202,26 @@ proc lustretile::netlist::diodes {chosen} {
     return $lines
 }
 
+# Style of a tile, DFB unless the parameters say otherwise
+proc lustretile::netlist::style {params} {
+    if {[dict exists $params style]} {
+        return [dict get $params style]
+    }
+    return dfb
+}
+
 # Subcircuit of the cross-coupled pair with its bias diodes
+# The baseline pair has no diodes, and its g1 and g2 are the PMOS gates.
 proc lustretile::netlist::pair {name chosen} {
     set lines [list ".subckt $name a b g1 g2 lo hi"]
-    lappend lines {*}[switches dfb $chosen] {*}[diodes $chosen]
+    if {[style $chosen] eq "dfb"} {
+        lappend lines {*}[switches dfb $chosen] {*}[diodes $chosen]
+    } else {
+        set mn [dict get $chosen switch_n]
+        set mp [dict get $chosen switch_p]
+        lappend lines {*}[mos MN1 "a b lo lo" nsw $mn] {*}[mos MN2 "b a lo lo" nsw $mn]
+        lappend lines {*}[mos MP1 "a g1 hi hi" psw $mp] {*}[mos MP2 "b g2 hi hi" psw $mp]
+    }
     lappend lines ".ends $name"
     return $lines
 }

@@ -1,6 +1,4 @@
-# Size plans of the schematic
-# The chain's layout is to draw its capacitors from the same plans; today
-# only the netlist generator calls them.
+# Size plans shared by the layout and the schematic
 
 namespace eval lustretile {
     # cap_mim_m3_1 at the nominal corner: 2 fF/um2 over the capm grown

@@ -151,6 +151,62 @@ test stage-short {a stage with a PMOS diode just under the least length is refus
     attempt stage-short {lustretile::stage [tile_sizes stage diode {w 1 l 0.495 nf 1}]}
 } -result {1 {stage diode: length 0.495 is under the least allowed 0.5} 0}
 
+test pair-style {a pair of an unknown style is refused} -body {
+    attempt pair-style {lustretile::pair [dict replace [tile_sizes pair diode {w 1 l 0.5 nf 1}] style nokit]}
+} -result {1 {pair: unknown style 'nokit'} 0}
+
+test stage-base-diode {a baseline stage given bias diodes is refused} -body {
+    attempt stage-base-diode {lustretile::stage [dict replace [tile_sizes stage diode {w 1 l 0.5 nf 1}] style base]}
+} -result {1 {stage: unknown part 'diode'} 0}
+
+test mimarray-pad {a pad other than 0 or 1 is refused} -body {
+    attempt mimarray-pad {lustretile::mimarray {c_pf 2 units 25 columns 4 pad 2}}
+} -result {1 {mimarray: pad must be 0 or 1, not '2'} 0}
+
+test mimarray-pad-small {units just too small to leave room for a pad are refused} -body {
+    attempt mimarray-pad-small {lustretile::mimarray {c_pf 0.0623 units 10 columns 2 pad 1}}
+} -result {1 {mimarray: unit side for a pad 1.615 is under the least allowed 1.62} 0}
+
+test mimarray-pad-fits {units just large enough for a pad are drawn} -body {
+    lindex [attempt mimarray-pad-fits {lustretile::mimarray {c_pf 0.0627 units 10 columns 2 pad 1}}] 0
+} -result 0
+
+foreach {case stages} {zero 0 one 1 fraction 2.5 seven 7 word three} {
+    test chain-stages-$case "a chain of $stages stages is refused" -body {
+        attempt chain-$case {lustretile::chain [tile_sizes chain stages $stages]}
+    } -result [list 1 "chain: stage count must be a whole number from 2 to 6, not '$stages'" 0]
+}
+
+test chain-nostages {a chain with no stage count is refused} -body {
+    attempt chain-nostages {lustretile::chain [dict remove [tile_sizes chain stages 3] stages]}
+} -result {1 {chain: the size dict gives no stage count} 0}
+
+test chain-style {a chain of an unknown style is refused} -body {
+    attempt chain-style {lustretile::chain [tile_sizes chain style nokit]}
+} -result {1 {chain: unknown style 'nokit'} 0}
+
+test chain-base-bias {a baseline chain given bias capacitors is refused} -body {
+    attempt chain-base-bias {lustretile::chain [dict remove [tile_sizes chain style base] diode bleed]}
+} -result {1 {chain: unknown part 'bias'} 0}
+
+test chain-hold {a chain whose hold capacitor has no units is refused} -body {
+    attempt chain-hold {lustretile::chain [tile_sizes chain hold {c_pf 2 units 0}]}
+} -result {1 {chain hold: unit count must be a whole number of at least 1, not '0'} 0}
+
+test chain-limiter {a chain whose limiter chain is one diode too long is refused} -body {
+    set limiter [dict replace [dict get $sizes limiter] diodes 5]
+    attempt chain-limiter {lustretile::chain [tile_sizes chain limiter $limiter]}
+} -result {1 {chain limiter: the chain must hold a whole number of diodes from 1 to 4, not '5'} 0}
+
+test chain-noload {a chain with no load capacitor is refused} -body {
+    attempt chain-noload {lustretile::chain [dict remove [tile_sizes chain load {}] load]}
+} -result {1 {chain: no sizes for part 'load'} 0}
+
+test chain-two {a chain of two stages is drawn} -body {
+    set result [attempt chain-two {lustretile::chain [dict replace [tile_sizes chain stages 2] name rect2]}]
+    list [lindex $result 0] [dict get [lindex $result 1] ports] [dict get [lindex $result 1] stages]
+} -result {0 {RFP RFN VOUT VSS} 2}
+
 # Same dict, same bytes
 # Each build runs in a Magic process of its own, because a second build
 # in one process reuses what the first left in memory.

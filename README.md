@@ -1,17 +1,18 @@
 # lustretile
 
-lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the cross-coupled pair, the MiM arrays and one full stage tiled from them with a check of their guard rings, the link budget, the stage sizing from a loss budget, and the schematics of `rect3` and of its plain cross-coupled baseline `base3`.
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the cross-coupled pair, the MiM arrays, one full stage, and `rect3` and its plain cross-coupled baseline `base3` tiled from them, with a check of their guard rings, the link budget, the stage sizing from a loss budget, and the schematics of both chains.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf and tiled cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
-| `make cells` | builds the cells alone, in under a second, and lists every cell and every part of a tile with its area in `build/cells.tsv` |
-| `make ringcheck` | runs the ring check on the stage (section Ring check) |
+| `make cells` | builds the cells alone, `rect3` and `base3` among them, in about 3 seconds, and lists every cell and every part of a tile with its area in `build/cells.tsv` |
+| `make chain STAGES=6` | draws a DFB chain of two to six stages from the same size dict into `build/chain6/gds/rect6.gds` |
+| `make ringcheck` | runs the ring check on the stage, `rect3` and `base3` (section Ring check) |
 | `make design` | copies the generated size dict into `design/rect3.tcl`, the committed copy that the cells and netlists read |
 | `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
-| `make test` | builds, runs the ring check on the stage, the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
+| `make test` | builds, runs the ring check, the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
 | `tclsh sizing/link_budget.tcl -distance 8` | prints the link budget of a tag at a distance, a path loss or a sensitivity (`doc/sizing.md`) |
 | `tclsh sizing/smoke.tcl -amplitude 1.1` | runs the `rect3` schematic once in ngspice and prints VOUT, PIN, PCE and the peak voltages (`doc/sizing.md`) |
 | `tclsh sizing/device_fit.tcl` | fits the switch devices of every corner to the model that the sizing uses and rewrites `sizing/devices.tcl` (about 5 minutes) |
@@ -59,6 +60,9 @@ Every procedure takes a dict of parameters, checks it before it draws anything, 
 | `pair` | the four switches and both bias diodes in one deep n-well | `switch_n`, `switch_p` and `diode`, each `{w l nf}` | a, b, g1, g2, lo, hi |
 | `mimarray` | MiM units wired as one capacitor on one bottom plate | `c_pf`, `units`, `columns` | T, B |
 | `stage` | one rail-referenced stage with C1 to C4, both bleeds and a VSS ring | the parts of the `chosen` block: `switch_n`, `switch_p`, `diode`, `couple`, `bias`, `bleed` | P, N, lo, hi, a, b, VSS |
+| `chain` | N stages with their hold capacitors, CL and the limiter | `stages` (2 to 6), `style`, the stage's parts, `hold`, `load` and the `limiter` block | RFP, RFN, VOUT, VSS |
+
+`pair`, `stage` and `chain` take a `style`, `dfb` by default. With `base` they draw the baseline, whose PMOS gates are tied across to b and a, with no diodes, bias capacitors or bleeds, and they take only `switch_n`, `switch_p` and `couple` of the stage's parts.
 
 A finger's sources are its even diffusion columns and its drains the odd ones, with the source bus below the diffusion, the drain bus above it and the gate bar on top. A switch is drawn as two fingers around one drain, which halves the junction on the RF node.
 
@@ -70,11 +74,11 @@ A pocket's p+ ring keeps the least tap-to-well space (0.13 um) from its n-well, 
 
 ## Tiles
 
-A tiling procedure places leaf cells as instances and draws the rings, wells and wiring between them. It checks the sizes of every part before it draws anything, and its record lists the records of its parts under `parts`.
+A tiling procedure places leaf cells as instances and draws the rings, wells and wiring between them. It checks the sizes of every part before it draws anything, and its record lists the records of its parts under `parts`. After each GDS write the library reads the cell and every cell under it back from its `.mag`, because Magic left the implants that it grows on output (URPM of a poly resistor, HVNTM of a native NMOS) out of the third write of a cell held in memory. `checks/implants.py` checks that they are there.
 
 `pair` holds the switches and both bias diodes of a stage in one deep n-well. The native NMOS sit in the isolated p-well on lo inside its p+ ring, MN1 upside down under MN2, so that their source buses face each other. They keep 1.07 um of diffusion between them, because Magic paints the HVNTM bridge between native fingers of two cells in the parent, where it leaves a sliver that fails hvntm.1. Two metal2 lines run over the NMOS: a joins MN1's drain to MN2's gate and b joins MN2's drain to MN1's gate, so the cross-coupling needs no crossing. The PMOS switches flank the p-well 0.76 um from its p+ ring, each with its diode upside down on top, and metal1 joins the two gate contacts of a column. Their n-well is the pocket's own n-well ring, so the pocket and the n-well need no space between them, and one n+ ring on hi runs round both columns. a and b leave at the sides in metal2, g1 and g2 at the top in metal2, and lo at the top in metal1 through a cut in the n+ ring's metal.
 
-`mimarray` draws a capacitor of `c_pf` as `units` equal square units in `columns` columns, 0.84 um apart on one metal3 bottom plate, with a landing strip for via2 along its south edge. One metal4 sheet joins the top plates row by row, because straps between the units fail met4.5a (each end lies within 0.4 um of a large plate and the two ends are 0.04 um apart).
+`mimarray` draws a capacitor of `c_pf` as `units` equal square units in `columns` columns, 0.84 um apart on one metal3 bottom plate, with a landing strip for via2 along its south edge. One metal4 sheet joins the top plates row by row, because straps between the units fail met4.5a (each end lies within 0.4 um of a large plate and the two ends are 0.04 um apart). With `pad 1` the slot after the last unit is left free for a via stack from metal2 to the top plate, and the plate leaves that part of the top row out. Under a part-filled top row the plate fills the gap to the row below, because KLayout's capm.2b flags the bare corner between two diagonal units.
 
 `stage` is 29.74 um by 48.41 um (1,439.71 um2), and its capacitors fill it. The P plate on the left holds C1 (10 units of 6.175 um, 0.8 pF) over C4 (4 units of 5.975 um, 0.3 pF), and the N plate on the right holds C2 over C3. A channel of 3.08 um between the plates holds the via stacks from metal2 to the four top plates, each 1.34 um from every capm. Under the plates lie the pair, upside down, and the two bleeds on the substrate under the bias arrays. A closed p+ ring on VSS runs round the pair's deep n-well, and the bleeds lie outside it. Signals run in metal2 and rails in metal1, which crosses a ring where the ring's metal1 is cut and its tap and li run on. The ports are placed so that stages stack: a and b reach the top edge right above P and N, and hi reaches the top edge right above lo.
 
@@ -86,7 +90,28 @@ A tiling procedure places leaf cells as instances and draws the rings, wells and
 | a | metal2 | top edge, x = -6.475 | switch node, the top plate of C1 |
 | b | metal2 | top edge, x = 6.475 | switch node, the top plate of C2 |
 | hi | metal1 | top edge, x = 0 | high rail, the PMOS sources, n-well and deep n-well |
-| VSS | metal1 | the outer p+ ring | substrate |
+| VSS | metal1 | left edge, from bottom to top, tied to the outer p+ ring | substrate |
+
+The baseline stage (`style base`, `stage_base`) is 29.74 um by 34.78 um (1,034.36 um2). It holds only C1 and C2, with the pair at the bottom. Under the pair g1 runs to b's column on one metal2 track, and g2 drops to metal1 under that track and runs to a's column on the track below it, because the two ties must cross.
+
+`chain` stacks its stages upward from the RF pins, each on the ports of the one under it, 1.2 um apart (Magic's 1.34 um from a capm to unrelated metal3, less the plate's 0.14 um). That gap also keeps their deep n-wells about 35 um apart, far over the 6.3 um rule, which the procedure enforces. The rails run out along the gaps in metal1 to a column of hold arrays on the right: CH1 (hi1 over VSS), CH2 (hi2 over hi1) and CL (VOUT over hi2), each 2 pF of 25 units with a free slot for its top plate's via stack. A metal2 riser over those slots joins each rail to its array's top plate and to the next array's bottom plate, and VOUT runs along the top edge. The limiter lies on the substrate under CH1, upside down so that its RF straps face the bottom edge, in its own p+ ring on VSS, and its n+ ring takes hi1 from the riser. A band 1.14 um high along the bottom edge holds VSS in metal1 and the two RF tracks to the limiter in metal2. The P and N plates of stage 1 reach the bottom edge as the RF pins, so the RF current does not pass a via.
+
+The procedure picks the hold arrays' column count that gives the least bounding box with the limiter still fitting under CH1. For `rect3` that is four columns, which makes the hold column (148.83 um) about as tall as the stages, and for `base3` six.
+
+| Cell | Size um | Area um2 |
+|---|---|---|
+| `rect3` | 58.44 by 149.06 | 8,711.07 |
+| `base3` | 72.47 by 108.17 | 7,839.08 |
+| `rect6` (`make chain STAGES=6`) | 58.44 by 298.86 | 17,465.38 |
+
+| Port | Layer | Place |
+|---|---|---|
+| RFP | metal3 | bottom edge, stage 1's P plate |
+| RFN | metal3 | bottom edge, stage 1's N plate |
+| VOUT | metal1 | top edge, from stage N's hi to the hold column |
+| VSS | metal1 | bottom band |
+
+Drawing every cell with `make cells` takes 2.9 s, and `make chain STAGES=3` and `make chain STAGES=6` take 0.9 s and 1.6 s, measured with `time` on this machine. The chains of two, four, five and six stages passed DRC and LVS in a `signoff run` outside CI, with schematics from `lustretile::netlist::rectifier`.
 
 Every capacitor is a single `cap_mim_m3_1` array, and none is stacked as m3_1 under m3_2, because none must hold more than 5.0 V. The largest MiM voltage of the limiter study, from rest at +5 dBm into an open load at all fifteen corners in the schematic, is 4.36 V at ss -40 C (Sizing, section Limiter). The stress bench is still to confirm it on the extracted chain (`rect3:spec:vcap_max` in `signoff/pending`).
 
@@ -97,6 +122,8 @@ Extraction and LVS see neither a guard ring nor a deep n-well, so `checks/ringch
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/ringcheck.tcl LAYOUT.gds CELL
 ```
+
+`make ringcheck` runs it on the stage, `rect3` and `base3`, which hold four pockets each (three stages and the limiter).
 
 It confirms that every switch lies inside a closed tap ring of its own type in its own well (p+ in the isolated p-well for an NMOS, n+ over the n-well for a PMOS), that every NMOS lies over a deep n-well inside a closed n-well ring, and that every deep n-well lies inside a closed p+ ring in the substrate on the net labelled VSS in the top cell. A ring counts as closed only where its tap diffusion is, so a gap of one 0.005 um step fails. The check prints each failure with the device, its instance and its position in um, and its last line is `ringcheck: PASS` or `ringcheck: FAIL`. It exits 1 on any failure, and also when it cannot read the layout or finds no transistor. A switch is any transistor inside a cell whose name begins with `nsw_`, `psw_` or `dfb_`, so a layout whose fingers were flattened or renamed has no switches to check. Only a label in the top cell names the VSS net.
 
@@ -131,9 +158,11 @@ A transistor finger cannot pass the full DRC alone, because its body has no tap,
 | `limiter` | the amplitude limiter, whole |
 | `pair` | the cross-coupled pair with both bias diodes |
 | `stage` | one full stage with its capacitors, bleeds and VSS ring |
+| `rect3` | the three-stage DFB rectifier with its hold capacitors, CL and limiter |
+| `base3` | the three-stage baseline with the same hold capacitors, CL and limiter |
 
-The cells with transistors, the pair and the stage among them, are extracted with resistance and capacitance. The MiM unit and the bleed are extracted with capacitance only, because Magic's resistance extraction can fail on a cell that holds no transistor.
+The cells with transistors, the pair, the stage, `rect3` and `base3` among them, are extracted with resistance and capacitance. The MiM unit and the bleed are extracted with capacitance only, because Magic's resistance extraction can fail on a cell that holds no transistor.
 
 ## Tests
 
-The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stage's VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The Magic tests also refuse a chain of 0, 1, 2.5, 7 or `three` stages, a chain with no stage count, a baseline given bias parts, a hold capacitor of no units, a limiter chain one diode too long and a missing load capacitor, and draw a two-stage chain. `checks/implants.py` requires every poly resistor body inside URPM and every native gate inside HVNTM through the hierarchy, and a test runs it on every cell in `build/cells.tsv`, because Magic has written GDS without them (review row L2). Another test measures `rect3` and `base3` with KLayout and compares them with the area that `chain` reports. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stages' VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring. `vout_short` (VOUT's riser joined to hi2's), `mim_tenth` (stage 2's coupling arrays drawn with one unit of ten) and `bias_open` (MP1's gate cut from its bias diode) must each fail the LVS of `rect3`. The `spec:sensitivity` entry of `mim_tenth` and the `spec:pr1` entry of `bias_open` come with their benches.
