@@ -1,9 +1,7 @@
 # GDS area check tests
 
-import os
 import random
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -38,18 +36,6 @@ layout.write(sys.argv[1])
 # instance 5.5 x 2.5 = 13.75 um2 and with the text 5.5 x 3 = 16.5 um2.
 TILE_AREA = 16.5
 TILE_BBOX = "0.0000 1.0000 5.5000 4.0000"
-
-
-@pytest.fixture(scope="session")
-def python():
-    executable = os.environ.get("PYTHON_EXE") or sys.executable
-    try:
-        result = subprocess.run([executable, "-c", "import klayout.db"], capture_output=True, text=True)
-    except OSError as error:
-        pytest.fail(f"cannot run {executable}: {error}")
-    if result.returncode != 0:
-        pytest.fail(f"{executable} has no klayout module: {result.stderr.strip()}")
-    return executable
 
 
 def draw(python, path, extra_top=None):

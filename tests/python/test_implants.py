@@ -1,9 +1,7 @@
 # Generated implant check tests
 
-import os
 import random
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -33,15 +31,6 @@ if short_nvt >= 0:
 top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(1, 1))))
 layout.write(path)
 """
-
-
-@pytest.fixture(scope="session")
-def python():
-    executable = os.environ.get("PYTHON_EXE") or sys.executable
-    result = subprocess.run([executable, "-c", "import klayout.db"], capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"{executable} has no klayout module: {result.stderr.strip()}")
-    return executable
 
 
 def draw(python, path, short_res, short_nvt):

@@ -96,7 +96,7 @@ The baseline stage (`style base`, `stage_base`) is 29.74 um by 34.78 um (1,034.3
 
 `chain` stacks its stages upward from the RF pins, each on the ports of the one under it, 1.2 um apart (Magic's 1.34 um from a capm to unrelated metal3, less the plate's 0.14 um). That gap also keeps their deep n-wells about 35 um apart, far over the 6.3 um rule, which the procedure enforces. The rails run out along the gaps in metal1 to a column of hold arrays on the right: CH1 (hi1 over VSS), CH2 (hi2 over hi1) and CL (VOUT over hi2), each 2 pF of 25 units with a free slot for its top plate's via stack. A metal2 riser over those slots joins each rail to its array's top plate and to the next array's bottom plate, and VOUT runs along the top edge. The limiter lies on the substrate under CH1, upside down so that its RF straps face the bottom edge, in its own p+ ring on VSS, and its n+ ring takes hi1 from the riser. A band 1.14 um high along the bottom edge holds VSS in metal1 and the two RF tracks to the limiter in metal2. The P and N plates of stage 1 reach the bottom edge as the RF pins, so the RF current does not pass a via.
 
-The procedure picks the hold arrays' column count that gives the least bounding box with the limiter still fitting under CH1. For `rect3` that is four columns, which makes the hold column (148.83 um) about as tall as the stages, and for `base3` six.
+The procedure picks the hold arrays' column count that gives the least bounding box with the limiter still fitting under CH1. For `rect3` that is four columns, which makes the hold column (148.83 um) about as tall as the stages, and for `base3` six. The sizes below are those that `make cells` and `make chain STAGES=6` report, and KLayout measures the same areas within 0.001 um2.
 
 | Cell | Size um | Area um2 |
 |---|---|---|
