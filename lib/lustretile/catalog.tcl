@@ -33,8 +33,7 @@ proc lustretile::tile_cells {sizes} {
     set chains {}
     foreach name {rect3 base3} style {dfb base} {
         set chain [dict create style $style stages [dict get $sizes stages] limiter [dict get $sizes limiter]]
-        set parts [expr {$style eq "dfb" ? {switch_n switch_p diode couple bias bleed} : {switch_n switch_p couple}}]
-        foreach part [concat $parts hold load] {
+        foreach part [concat [dict get $lustretile::stage_parts $style] hold load] {
             dict set chain $part [dict get $chosen $part]
         }
         lappend chains [dict create name $name kind chain params $chain]

@@ -56,13 +56,13 @@ proc lustretile::chain_columns {stages hold load width height least} {
 proc lustretile::chain {params} {
     lassign [tile_style chain $params] name style
     set stages [stage_count chain $params]
-    set known [dict create dfb {switch_n switch_p diode couple bias bleed} base {switch_n switch_p couple}]
-    set parts [tile_params chain [concat [dict get $known $style] hold load limiter] \
+    variable stage_parts
+    set parts [tile_params chain [concat [dict get $stage_parts $style] hold load limiter] \
         [dict remove $params style stages]]
 
     # build the stage and the limiter
     set stageparams [dict create style $style name [expr {$style eq "dfb" ? "stage" : "stage_base"}]]
-    foreach part [dict get $known $style] {
+    foreach part [dict get $stage_parts $style] {
         dict set stageparams $part [dict get $parts $part]
     }
     set stage [stage $stageparams]

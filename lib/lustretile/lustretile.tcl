@@ -144,6 +144,7 @@ proc lustretile::forget {name} {
 # List a cell and every cell under it
 proc lustretile::descendants {name} {
     set cells [list $name]
+    # Magic lists a cell with no children as 0
     foreach child [cellname list children $name] {
         if {$child eq "0" || $child eq $name} {
             continue
@@ -172,9 +173,9 @@ proc lustretile::finish {name ports {extra {}}} {
     save
 
     # read the written cells back from disk
-    # Magic drops the URPM implant of a poly resistor from the third GDS
-    # write of a cell that it holds in memory, so the bleed lost it in
-    # the chain.  A cell freshly read keeps it.
+    # Magic drops the implants that it grows on output (URPM of a poly
+    # resistor, HVNTM of a native NMOS) from the third GDS write of a cell
+    # that it holds in memory.  A cell freshly read keeps them.
     foreach cell [descendants $name] {
         flush $cell
     }

@@ -214,13 +214,9 @@ proc lustretile::netlist::style {params} {
 # The baseline pair has no diodes, and its g1 and g2 are the PMOS gates.
 proc lustretile::netlist::pair {name chosen} {
     set lines [list ".subckt $name a b g1 g2 lo hi"]
+    lappend lines {*}[switches dfb $chosen]
     if {[style $chosen] eq "dfb"} {
-        lappend lines {*}[switches dfb $chosen] {*}[diodes $chosen]
-    } else {
-        set mn [dict get $chosen switch_n]
-        set mp [dict get $chosen switch_p]
-        lappend lines {*}[mos MN1 "a b lo lo" nsw $mn] {*}[mos MN2 "b a lo lo" nsw $mn]
-        lappend lines {*}[mos MP1 "a g1 hi hi" psw $mp] {*}[mos MP2 "b g2 hi hi" psw $mp]
+        lappend lines {*}[diodes $chosen]
     }
     lappend lines ".ends $name"
     return $lines

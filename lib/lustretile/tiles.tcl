@@ -7,6 +7,11 @@ namespace eval lustretile {
     dict set rule m2_width 0.26
     dict set rule poly_space 0.21
 
+    # parts of a stage in each style
+    variable stage_parts [dict create \
+        dfb {switch_n switch_p diode couple bias bleed} \
+        base {switch_n switch_p couple}]
+
     # Magic grows HVNTM 0.185 um round MV n-diffusion and bridges gaps
     # under 0.7 um.  Between two native fingers in different cells it
     # paints the bridge in the parent, where the native device's block
@@ -424,8 +429,8 @@ proc lustretile::landing {x y} {
 # stack on their ports.  VSS runs up the left edge.
 proc lustretile::stage {params} {
     lassign [tile_style stage $params] name style
-    set known [dict create dfb {switch_n switch_p diode couple bias bleed} base {switch_n switch_p couple}]
-    set parts [tile_params stage [dict get $known $style] [dict remove $params style]]
+    variable stage_parts
+    set parts [tile_params stage [dict get $stage_parts $style] [dict remove $params style]]
     set pairs [dict create style $style name [expr {$style eq "dfb" ? "pair" : "pair_base"}]]
     foreach part {switch_n switch_p diode} {
         if {[dict exists $parts $part]} {
