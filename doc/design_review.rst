@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, V4 and M2 from the reviews of the limiter, and L1 from a random draw of shrunk dimensions in the leaf drawing code. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, V4 and M2 from the reviews of the limiter, M1 from the runs made while planning and R3 from the review of the rail-referenced change, and L1 from a random draw of shrunk dimensions in the leaf drawing code. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The old settle rule (two adjacent 20-cycle windows within 0.2%) accepts steps that still drift. At 1 MOhm and 0.45 V per pin it passes at 0.89 us on a 1.76 V overshoot, while VOUT is 0.93 V at 12 us. At 100 kOhm it accepts a PCE of 25.0% that settles at 12.8% or less.
      - serious
      - Three 100-cycle windows at least 0.5 us apart are read on VOUT and every gate-node bias, and the change still to come is extrapolated geometrically. It must stay under 0.2% of VOUT and 5 mV, and a drift that does not shrink fails the step. A 100 us reference run at tt must agree with the short form within 0.1 dB.
-     - Not built yet. The benches (part 5) add test cases built from these waveforms, which the post script must reject, and the reference run.
+     - The PIN sweep's post script (``benches/pin_sweep.py``) applies the rule to every step, and ``tests/python/test_pin_sweep.py`` builds both waveforms and requires the script to reject them. The rule as written accepted the overshoot, because its windows straddle the peak and leave a small d2, so the script also refuses a drift that turns back and takes the larger of the series and the slope inside the last window times the ratio's time constant. The 100 us reference run is not made yet.
    * - 3
      - The CI time budget is several times too small. Simulation costs 9 to 14 CPU-s per microsecond at 100 kOhm and up to 33 at low PIN into 1 MOhm, plus 11 s to load the models. Settled 1 MOhm steps need over 12 us, so 15 corners, 10 mismatch samples and the spec faults take over 260 CPU-min, over 2 hours on 2 cores.
      - serious
      - The budget is rebuilt from the measured rates, with a target of 4 CPU-min a corner for all short forms on the extracted netlist. Open load, input impedance and start-up move to the full form, and each spec fault's rerun is counted.
-     - Not built yet. Each bench (part 5) records its CPU time on the extracted netlist, and a whole ``signoff run`` is timed.
+     - The PIN sweep prints its CPU time at every corner (Simulation budget, section PIN sweep). On the extracted ``rect3`` it cost 673 to 1,491 CPU-s a corner, 257 CPU-min for fifteen corners and 37.8 minutes on eight cores in ``signoff run signoff/rect3.toml --only spec``, 11 to 25 CPU-min a corner against the share of about 6 for all short forms together. It stands as an open item until the warm starts and the budget issue cut it.
    * - 4
      - ``mim_tenth`` cannot fail the sensitivity row, because PIN is measured at the pins and the MiM divider is lossless. With C1 = C2 = 80 fF into 1 MOhm, 1 V is reached at about -16.5 dBm against about -17.5 dBm intact at the same 8 us, and 1.00 V at -17.0 dBm in a second run. Both are far inside -10 dBm.
      - serious
@@ -115,5 +115,15 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - serious
      - Every NMOS of the limiter sits in one isolated p-well, the shunts' common source, inside a deep n-well on hi1, and its PMOS sit in an n-well on hi1, so no junction of an RF pin reaches the substrate. Its PCE cost at +5 dBm into 100 kOhm counts in PR #1.
      - ``tests/tcl/netlist.test`` finds no transistor of ``rect3`` or ``base3`` with an n+ diffusion on RFP or RFN over the substrate or an n-well on a pin, and it catches a planted case of each. The leaf cell ``limiter`` (107 um2) is clean in drc, lvs and pex under ``signoff run``. With the limiter the schematic's worst gate voltage at +5 dBm into an open load from rest is 5.38 V (stage 1's MP1 at ss 27 C) and the worst VDS 5.38 V (the limiter's M1 at ss 125 C), so both stress rows hold at every corner before extraction. The stress bench on the extracted chain is not built yet.
+   * - M1
+     - The trapezoidal method rings on this circuit and reads PCE high. On the three-stage schematic at tt, 1.094 V a pin, trap at 10 ps over 2 us flips the source current between +63 and -65 mA every step (true value about -0.6 mA), reads VOUT 0.8% high and PCE 35.24% against 34.73% with gear at 5 ps. Trap at 20 ps rang too.
+     - serious
+     - Every bench uses ``method=gear`` with a largest step of 20 ps.
+     - The PIN sweep on the extracted ``rect3`` at tt 27 C with gear at 5 ps gives a peak of 38.374% at -7.428 dBm and PR #1 of 19.13 dB, against 38.327% at -7.421 dBm and 19.05 dB at 20 ps, within 0.05 points of PCE. The FFT row reads 0.214% at 20 ps and 0.013% at 5 ps, as linear interpolation of the solver's points predicts (2 (omega h)^2 / 12 for voltage times current), and 0.2135 to 0.2141% at all fifteen corners against its limit of 2%.
+   * - R3
+     - The CI budget left out two of the three stress loads. 45 stress runs at two amplitudes of about 3 us add about 70 CPU-min, so the total is about 380 CPU-min, over 3 hours on 2 cores.
+     - serious
+     - The budget names 2 cores and 120 CPU-min, and the short forms target about 6 CPU-min a corner together. Light-load stress runs use two bracketing amplitudes and interpolation.
+     - Measured for the PIN sweep only: 11 to 25 CPU-min a corner on the extracted ``rect3`` (row 3), so the sweep alone passes the whole share, before the stress bench exists. The extracted chain costs 41.5 CPU-s a simulated microsecond at tt, 2.07 times the schematic with one bleed body each and KLU, where bleeds of 23 bodies cost 382. Both stand as open items.
 
 The first review also found much of the plan sound. The stage connections, body ties and well potentials rectify and stack as intended. The direction of D1 and the phasing of C3 and C4 match the review (Recent Development of High-PCE CMOS RF-DC Rectifier With Wide PIN Dynamic Range), Section VII.C, and the MiM top plates face the switch and gate nodes. The link budget gives 898.1 MHz and 900.6 MHz, and the ripple on CL at 100 kOhm is 0.28%. Stress at +5 dBm into 100 kOhm with 8 um switches peaked at 4.26 V to 4.44 V (the VGD of MP1) at tt and ff -40 C. The dnwell.3 and nwell.7 spacings are sound, and Magic extracts no parasitic well diodes that would disturb LVS.

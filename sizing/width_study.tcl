@@ -143,8 +143,8 @@ proc study::tag {value} {
 # sits in a deep n-well on HI inside the substrate.  The pocket is taken
 # as a 20 um by 12 um p-well (240 um2, 64 um round) inside a deep n-well
 # with its n-well ring of 26 um by 18 um (468 um2, 88 um round).  The
-# 5 MOhm is one device of the summed length of its drawn segments, as
-# the netlist generator writes a bleed.
+# 5 MOhm is one device of the bleed's drawn length, as the netlist
+# generator writes a bleed.
 proc study::limiter {name} {
     set lines [list ".subckt $name RFP RFN HI VSS"]
 
@@ -163,8 +163,7 @@ proc study::limiter {name} {
 
     # pull the gate to the p-well
     set plan [lustretile::bleed_plan {r 5e6}]
-    set length [format %.3f [expr {[dict get $plan segments] * [dict get $plan l]}]]
-    lappend lines "XR1 G X VSS sky130_fd_pr__res_xhigh_po_0p35 L=[format %g $length]"
+    lappend lines "XR1 G X VSS sky130_fd_pr__res_xhigh_po_0p35 L=[format %g [dict get $plan l]]"
 
     # model the pocket junctions
     lappend lines "XJ1 X HI sky130_fd_pr__model__parasitic__diode_pw2dn area=240 perim=64"

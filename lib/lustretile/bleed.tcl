@@ -38,30 +38,45 @@ proc lustretile::bleed_ohms {l} {
     return [expr {$heads + $sheet * ($l - $length_loss) / $weff}]
 }
 
-# Device length of one segment for its share of r
-proc lustretile::bleed_length {r segments} {
+# Device length of one body for r
+proc lustretile::bleed_length {r} {
     variable bleed
-    set share [expr {double($r) / $segments}]
-
-    # heads alone, with no body left
     set heads [bleed_ohms [dict get $bleed length_loss]]
-    return [expr {($share - $heads) * [bleed_weff] / [dict get $bleed sheet] \
+    return [expr {(double($r) - $heads) * [bleed_weff] / [dict get $bleed sheet] \
         + [dict get $bleed length_loss]}]
 }
 
-# Segment count whose outline is the smallest square
-proc lustretile::bleed_segments {r} {
+# Device length that Magic extracts from a bent body
+# The body runs up and down in columns the full height of the outline,
+# with a head at the free end of the first and the last column.  Magic
+# counts each corner square of a bend as half a square, and the drawn
+# body 0.16 um short of the device length.
+proc lustretile::bleed_extracted {columns high} {
     variable bleed
     dict with bleed {}
+    return [expr {$columns * $high - 2 * $head + ($columns - 1) * ($space - $width) + $extracted}]
+}
+
+# Outline height that gives a length in so many columns
+proc lustretile::bleed_height {l columns} {
+    variable bleed
+    dict with bleed {}
+    return [expr {($l - $extracted + 2 * $head - ($columns - 1) * ($space - $width)) / $columns}]
+}
+
+# Column count whose outline is the smallest square
+proc lustretile::bleed_columns {r} {
+    variable bleed
+    dict with bleed {}
+    set l [bleed_length $r]
     set best 1
     set side Inf
     for {set n 1} {$n <= 400} {incr n} {
-        set body [expr {[bleed_length $r $n] - $extracted}]
-        if {$body < $lmin - $extracted} {
+        set high [bleed_height $l $n]
+        if {$high < 2 * $head + $lmin} {
             break
         }
         set wide [expr {$n * $width + ($n - 1) * $space}]
-        set high [expr {$body + 2 * $head}]
         if {max($wide, $high) < $side} {
             set side [expr {max($wide, $high)}]
             set best $n
@@ -80,88 +95,91 @@ proc lustretile::bleed_value {r} {
     return [tag $r]
 }
 
-# Check the parameters of a bleed and size its segments
+# Check the parameters of a bleed and size its columns
 proc lustretile::bleed_plan {params} {
     variable bleed
-    set p [params bleed [dict create name "" r 1e6 segments 0] $params]
+    set p [params bleed [dict create name "" r 1e6 columns 0] $params]
     dict with p {}
 
-    # check the resistance and the segment count
+    # check the resistance and the column count
     if {!($r > 0) || $r > 1e12} {
         error "bleed: resistance r must be over 0 and at most 1e12 ohm, not '$r'"
     }
-    if {[dict exists $params segments]} {
-        count bleed "segment count" $segments
+    if {[dict exists $params columns]} {
+        count bleed "column count" $columns
     } else {
-        set segments [bleed_segments $r]
+        set columns [bleed_columns $r]
     }
 
-    # round each body to the grid
-    set extracted [dict get $bleed extracted]
-    set body [ongrid [expr {[bleed_length $r $segments] - $extracted}]]
+    # round the height to the grid
+    set head [dict get $bleed head]
     set lmin [dict get $bleed lmin]
-    if {$body + $extracted < $lmin - 1e-9} {
-        error "bleed: $r ohm in $segments segments gives segments under the least length $lmin um"
+    set high [ongrid [bleed_height [bleed_length $r] $columns]]
+    if {$high < 2 * $head + $lmin - 1e-9} {
+        error "bleed: $r ohm in $columns columns leaves the end columns under the least length $lmin um"
     }
-    set l [format %.3f [expr {$body + $extracted}]]
+    set l [format %.3f [bleed_extracted $columns $high]]
 
     if {$name eq ""} {
         set name bleed_[bleed_value $r]
-        if {[dict exists $params segments]} {
-            append name _s$segments
+        if {[dict exists $params columns]} {
+            append name _c$columns
         }
     }
-    return [dict create name $name segments $segments body $body l $l \
-        r_ohm [format %.1f [expr {$segments * [bleed_ohms $l]}]]]
+    return [dict create name $name columns $columns high $high l $l \
+        r_ohm [format %.1f [bleed_ohms $l]]]
 }
 
-# High-resistance poly bleed in straight segments joined by li
-# Segment i runs upward at x = i * pitch.  Its heads are the 2.16 um
-# contacts at each end, and li straps join neighbouring heads at the
-# top and the bottom in turn, so the ends P and N are the first and the
-# last segment's free heads.
+# High-resistance poly bleed, one body bent into columns
+# Column i runs the height of the outline at x = i * pitch, and poly
+# bridges join neighbouring columns at the top and the bottom in turn.
+# The ends P and N are the heads at the free ends of the first and the
+# last column.
 proc lustretile::bleed {params} {
     variable bleed
     set plan [bleed_plan $params]
     dict with plan {}
     set width [dict get $bleed width]
     set head [dict get $bleed head]
+    set pitch [expr {$width + [dict get $bleed space]}]
+    set last [expr {($columns - 1) * $pitch}]
+    set lasty [expr {$columns % 2 ? $high - $head : 0}]
 
     begin $name
-    set pitch [expr {$width + [dict get $bleed space]}]
-    set top [expr {$head + $body}]
-    set high [expr {$top + $head}]
 
-    # segments with their heads
+    # columns and bridges
     # Magic's xhrpoly is the 320 ohm res_high_po; the 2 kOhm body is uhrpoly.
-    for {set i 0} {$i < $segments} {incr i} {
+    for {set i 0} {$i < $columns} {incr i} {
         set x [expr {$i * $pitch}]
-        rect uhrpoly $x $head [expr {$x + $width}] $top
-        rect xpc $x 0 [expr {$x + $width}] $head
-        rect xpc $x $top [expr {$x + $width}] $high
-        rect li $x 0 [expr {$x + $width}] $head
-        rect li $x $top [expr {$x + $width}] $high
-    }
-
-    # straps alternately at the top and the bottom
-    for {set i 0} {$i < $segments - 1} {incr i} {
-        set x [expr {$i * $pitch}]
+        set y1 [expr {$i == 0 ? $head : 0}]
+        set y2 $high
+        if {$i == $columns - 1} {
+            if {$columns % 2} {
+                set y2 [expr {$high - $head}]
+            } else {
+                set y1 $head
+            }
+        }
+        rect uhrpoly $x $y1 [expr {$x + $width}] $y2
+        if {$i == $columns - 1} {
+            continue
+        }
         if {$i % 2 == 0} {
-            rect li $x $top [expr {$x + $pitch + $width}] $high
+            rect uhrpoly $x [expr {$high - $width}] [expr {$x + $pitch + $width}] $high
         } else {
-            rect li $x 0 [expr {$x + $pitch + $width}] $head
+            rect uhrpoly $x 0 [expr {$x + $pitch + $width}] $width
         }
     }
 
-    # metal1 over the two free heads
+    # heads with metal1
     set edge [expr {($width - [r mcon]) / 2.0}]
-    set last [expr {($segments - 1) * $pitch}]
-    set lasty [expr {$segments % 2 ? $top : 0}]
     set shapes [dict create \
         P [lmap v [list 0 0 $width $head] {ongrid $v}] \
         N [lmap v [list $last $lasty [expr {$last + $width}] [expr {$lasty + $head}]] {ongrid $v}]]
     dict for {port shape} $shapes {
         lassign $shape x1 y1 x2 y2
+        rect xpc $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
         rect mcon [expr {$x1 + $edge}] [expr {$y1 + [r m1_mcon]}] [expr {$x2 - $edge}] [expr {$y2 - [r m1_mcon]}]
         rect m1 $x1 $y1 $x2 $y2
         pin $port m1 $x1 $y1 $x2 $y2
@@ -174,8 +192,6 @@ proc lustretile::bleed {params} {
         [expr {$last + $width + $clear}] [expr {$high + $clear}]] {ongrid $v}]
 
     return [finish $name {P N} [dict create \
-        device sky130_fd_pr__res_xhigh_po_0p35 w $width \
-        l [format %.3f [expr {$segments * $l}]] segments $segments \
-        segment_l $l body_l $body r_ohm $r_ohm \
-        keepout $keepout shapes $shapes]]
+        device sky130_fd_pr__res_xhigh_po_0p35 w $width l $l columns $columns \
+        high $high r_ohm $r_ohm keepout $keepout shapes $shapes]]
 }

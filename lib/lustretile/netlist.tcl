@@ -31,22 +31,15 @@ proc lustretile::netlist::finger {kind name params} {
     return [join $lines \n]
 }
 
-# Schematic subcircuit of a bleed, one device line per segment
+# Schematic subcircuit of a bleed
 # The model's third pin is the substrate under the resistor, tied here to
 # ground.  Left as a net of its own, it floats and ngspice finds no
 # operating point.
 proc lustretile::netlist::bleed {name params} {
     set plan [lustretile::bleed_plan [dict merge $params [dict create name $name]]]
-    set segments [dict get $plan segments]
-    set l [format %g [dict get $plan l]]
-    set lines [list ".subckt $name P N"]
-    for {set i 1} {$i <= $segments} {incr i} {
-        set from [expr {$i == 1 ? "P" : "n[expr {$i - 1}]"}]
-        set to [expr {$i == $segments ? "N" : "n$i"}]
-        lappend lines "XR$i $from $to 0 sky130_fd_pr__res_xhigh_po_0p35 L=$l"
-    }
-    lappend lines ".ends $name"
-    return [join $lines \n]
+    return [join [list ".subckt $name P N" \
+        "XR1 P N 0 sky130_fd_pr__res_xhigh_po_0p35 L=[num [dict get $plan l]]" \
+        ".ends $name"] \n]
 }
 
 # Subcircuit text of one catalog entry
@@ -91,7 +84,7 @@ proc lustretile::netlist::cell {entry} {
             set style [style $params]
             set lines {}
             if {$style eq "dfb"} {
-                lappend lines {*}[bleed_merged ${name}_bleed [dict get $params bleed]] ""
+                lappend lines {*}[stage_bleed ${name}_bleed [dict get $params bleed]] ""
             }
             lappend lines {*}[stage $name $style $params]
             return [join $lines \n]
@@ -107,19 +100,11 @@ proc lustretile::netlist::cell {entry} {
     }
 }
 
-# Subcircuit of a bleed as one device of its summed length
-# netgen merges the drawn segments in series into this one device.  The
-# kit's body resistor is a behavioural element that is slow to load, and
-# over 0.3 us of rect3 twenty segments a bleed took 60 s of analysis
-# against 5.5 s for one device.  The one device reads a little above the
-# segments at tt (0.32% at 1.5 MOhm): the model trims 0.0592 um off each
-# device's length, so it keeps every trim but one as body and lacks the
-# heads of the inner segment ends.
-proc lustretile::netlist::bleed_merged {name params} {
+# Subcircuit of a stage's bleed with its substrate pin
+proc lustretile::netlist::stage_bleed {name params} {
     set plan [lustretile::bleed_plan [dict create name $name r [dict get $params r_ohm]]]
-    set l [format %.3f [expr {[dict get $plan segments] * [dict get $plan l]}]]
     return [list ".subckt $name P N B" \
-        "XR1 P N B sky130_fd_pr__res_xhigh_po_0p35 L=[num $l]" \
+        "XR1 P N B sky130_fd_pr__res_xhigh_po_0p35 L=[num [dict get $plan l]]" \
         ".ends $name"]
 }
 
@@ -276,7 +261,7 @@ proc lustretile::netlist::rectifier {name sizes style {limited 1}} {
         lappend lines {*}[limiter ${name}_limiter [dict get $sizes limiter]] ""
     }
     if {$style eq "dfb"} {
-        lappend lines {*}[bleed_merged ${stage}_bleed [dict get $chosen bleed]] ""
+        lappend lines {*}[stage_bleed ${stage}_bleed [dict get $chosen bleed]] ""
     }
     lappend lines {*}[stage $stage $style $chosen] ""
 

@@ -47,21 +47,15 @@ def simulate(folder, netlist, call):
 def test_bleed_simulates_at_its_chosen_value(tmp_path):
     ohms = simulate(tmp_path, NETLIST, "X1 p 0 bleed_unit")
     target = chosen_ohms()
-    # A flat 2000 ohm per drawn square would land 30% high, and a lost
-    # segment 5% low, so 1% separates them from a right sizing.
+    # A flat 2000 ohm per drawn square would land 30% high, and the bends
+    # of the body counted as whole squares 3% high, so 1% separates them
+    # from a right sizing.
     assert abs(ohms - target) <= 0.01 * target, f"{ohms:.0f} ohm simulated against {target:.0f} ohm chosen"
 
 
-def test_rectifier_bleed_is_the_segments_with_their_trims_less_their_inner_heads(tmp_path):
+def test_rectifier_bleed_is_the_drawn_body(tmp_path):
     (tmp_path / "unit").mkdir()
-    (tmp_path / "merged").mkdir()
-    segmented = simulate(tmp_path / "unit", NETLIST, "X1 p 0 bleed_unit")
-    merged = simulate(tmp_path / "merged", RECTIFIER, "X1 p 0 0 rect3_stage_bleed")
-    # The model's effective length is l - 0.0592 um a device, so at
-    # 1.5 MOhm the one device of 204.0 um keeps 22 * 0.0592 um more body
-    # than twenty-three of 8.87 um, +0.64%, and lacks 44 heads of
-    # 188.2 / (0.294 + 1.41) ohm, 4.9 kOhm or -0.32%: it reads about
-    # 0.32% higher.  Heads counted without the trim would read 0.3% low,
-    # and a lost segment 4% low.
-    excess = (merged - segmented) / segmented
-    assert 0.002 <= excess <= 0.007, f"{merged:.0f} ohm merged against {segmented:.0f} ohm in segments"
+    (tmp_path / "stage").mkdir()
+    unit = simulate(tmp_path / "unit", NETLIST, "X1 p 0 bleed_unit")
+    stage = simulate(tmp_path / "stage", RECTIFIER, "X1 p 0 0 rect3_stage_bleed")
+    assert abs(stage - unit) <= 1e-6 * unit, f"{stage:.0f} ohm in the stage against {unit:.0f} ohm drawn"

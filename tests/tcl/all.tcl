@@ -75,9 +75,13 @@ test bleed-zero {a bleed of zero ohm is refused} -body {
     attempt bleed {lustretile::bleed {r 0}}
 } -result {1 {bleed: resistance r must be over 0 and at most 1e12 ohm, not '0'} 0}
 
-test bleed-segments {a bleed of zero segments is refused} -body {
-    attempt segments {lustretile::bleed {segments 0}}
-} -result {1 {bleed: segment count must be a whole number of at least 1, not '0'} 0}
+test bleed-columns {a bleed of zero columns is refused} -body {
+    attempt columns {lustretile::bleed {columns 0}}
+} -result {1 {bleed: column count must be a whole number of at least 1, not '0'} 0}
+
+test bleed-short {a bleed too short for its columns is refused} -body {
+    attempt short {lustretile::bleed {r 1e5 columns 30}}
+} -result {1 {bleed: 1e5 ohm in 30 columns leaves the end columns under the least length 0.5 um} 0}
 
 # Limiter sizes from the catalog with one entry replaced
 proc limiter_sizes {key value} {

@@ -1,6 +1,6 @@
 # lustretile
 
-lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the cross-coupled pair, the MiM arrays, one full stage, and `rect3` and its plain cross-coupled baseline `base3` tiled from them, with a check of their guard rings, the link budget, the stage sizing from a loss budget, and the schematics of both chains.
+lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, self-biased (DFB), cross-coupled CMOS RF-DC rectifier on the SKY130 thick-oxide devices, for a 900 MHz battery-less tag. The cells are drawn with `box` and `paint` at the least dimensions that the rules allow, never with the kit's device generators. A separate netlist generator writes the schematic of every cell from the same size dict, so LVS compares two independent code paths. The first release is the three-stage rectifier `rect3`. This version holds the leaf cells, the amplitude limiter across the RF pins, the cross-coupled pair, the MiM arrays, one full stage, and `rect3` and its plain cross-coupled baseline `base3` tiled from them, with a check of their guard rings, the link budget, the stage sizing from a loss budget, the schematics of both chains, and the PIN sweep bench that measures PCE and both PIN ranges on the extracted `rect3`.
 
 ## Commands
 
@@ -21,6 +21,7 @@ lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, se
 | `tclsh sizing/width_study.tcl -widths "2/6 3/10 4/14"` | runs the width study at four corners with and without a limiter, outside CI (about an hour) |
 | `tclsh sizing/bleed_settle.tcl` | runs the lowest PIN of the sweep for 20 us at four corners and prints how long the bias takes to settle |
 | `tclsh sizing/limiter_study.tcl` | runs `rect3` with and without its limiter at all fifteen corners and writes the limiter's corner table, outside CI (about 70 minutes on five cores) |
+| `signoff sim signoff/rect3.toml pin_sweep --corner tt_27` | runs the PIN sweep on the extracted `rect3` at one corner and prints its figures (section Benches) |
 | `bash .ci/run` | installs the packages that the build and tests use, then runs `make test` |
 
 ## Tools
@@ -68,7 +69,7 @@ A finger's sources are its even diffusion columns and its drains the odd ones, w
 
 The limiter is one deep-n-well pocket. Its p+ ring holds an isolated p-well on X, in which M1 and M2 share one diffusion of eight fingers with X in every other column, and the mirror device MR sits at the end of it on the last X column. The PMOS chain lies in the n-well band above the pocket, merged with the pocket's n-well ring on HI, whose n+ tap runs on the other three sides. So the n+ drains on RFP and RFN meet only the isolated p-well.
 
-The bleed is a high-resistance poly resistor rather than a long-channel MOS device. It must conduct at the lowest input power, where a stage swings only about 0.3 V, and a thick-oxide device driven by the stage's own swing would be off there.
+The bleed is a high-resistance poly resistor rather than a long-channel MOS device. It must conduct at the lowest input power, where a stage swings only about 0.3 V, and a thick-oxide device driven by the stage's own swing would be off there. It is one body bent into columns that run the height of its outline, joined at the top and the bottom in turn, with a head only at the two free ends. Magic counts each corner square of a bend as half a square and the drawn body 0.16 um short of the device length, so `lustretile::bleed_plan` sets the height for the device length that extraction and LVS see. The 1.5 MOhm bleed is 20 columns of 10.51 um, a device of 203.38 um, and the extracted `rect3` holds one resistor a bleed.
 
 A pocket's p+ ring keeps the least tap-to-well space (0.13 um) from its n-well, and the n+ tap sits 0.76 um out from the p+ ring, past the middle of the n-well band, because that is the least space between an MV n+ tap and a p+ tap. A gate bar is as high as its contact with the poly's narrow overlap of 0.05 um on both sides, and takes the 0.08 um overlap along its length. The contact insets are drawn at their rules: metal1 overlaps a gate contact's mcon by 0.03 um across and 0.06 um along it, a bleed head's mcon sits 0.03 um inside its metal1, and the mimcc region sits 0.08 um inside the capm, Magic's rule for the region from which it places via3 0.14 um inside the capm.
 
@@ -141,7 +142,51 @@ It confirms that every switch lies inside a closed tap ring of its own type in i
 | VOUT | rectified output, the top rail |
 | VSS | ground and substrate |
 
-Stage k is the subcircuit `rect3_stage` with the nets P, N, lo, hi, a and b. Its coupling and bias capacitors hang from stage k-1's switch nodes a and b (RFP and RFN for stage 1), and the hold capacitor of rail hi(k) sits between hi(k) and lo(k), the last one being CL on VOUT. Every capacitor is a set of `cap_mim_m3_1` units with the top plate first, every transistor a kit device repeated once a finger with its drawn junction areas, and every bleed one `res_xhigh_po_0p35` of the summed length of its drawn segments.
+Stage k is the subcircuit `rect3_stage` with the nets P, N, lo, hi, a and b. Its coupling and bias capacitors hang from stage k-1's switch nodes a and b (RFP and RFN for stage 1), and the hold capacitor of rail hi(k) sits between hi(k) and lo(k), the last one being CL on VOUT. Every capacitor is a set of `cap_mim_m3_1` units with the top plate first, every transistor a kit device repeated once a finger with its drawn junction areas, and every bleed one `res_xhigh_po_0p35` of its drawn length.
+
+## Benches
+
+Every bench is an ngspice deck under `benches/` with a control block, run by `signoff` on the extracted `rect3` at all fifteen corners. Its Python post script turns the waveforms into figures. You run one bench at one corner with
+
+```
+signoff sim signoff/rect3.toml pin_sweep --corner tt_27
+```
+
+which extracts the layouts and leaves the deck, its log and its waveforms in `build/signoff/rect3.sim.pin_sweep`. Add `--schematic` to run the schematic instead.
+
+Every deck drives RFP and RFN with ideal sine sources in antiphase against VSS at 900 MHz, uses `method=gear` with a largest step of 20 ps, KLU and one thread, and starts from rest with `uic`. PIN is the time average of v times i summed over both pins, taken on the solver's own time points over a whole number of cycles, and PCE is VOUT squared over the load resistor, over PIN.
+
+### PIN sweep
+
+`pin_sweep` loads VOUT with 100 kOhm and steps the amplitude down a ladder of 3.0, 2.4, 1.8, 1.3, 1.0, 0.8, 0.65, 0.55, 0.48, 0.42 and 0.37 V a pin in one transient. Each step adds one more source in series on each pin, started on a whole cycle, so the sine stays in phase from step to step. The sweep goes down because a step from rest at a low amplitude takes many microseconds for the gate biases to charge. It ends with the first step under 20% PCE that follows one over 20%, so that both edges of PR #1 lie inside it.
+
+A step runs in chunks until its settle test passes. The first check comes 1.12 us after the step starts, and each chunk adds 0.2 us, up to 40 chunks. The test reads three windows of 100 cycles whose starts lie 0.5 us apart, at the end of the step, on VOUT and on the six gate biases hi(k) - g1(k) and hi(k) - g2(k). From the window means it takes the drifts d1 and d2 and their ratio, and sums the rest of the geometric series. A step is settled when that change still to come is under 0.2% of VOUT and under 5 mV on every bias. The control block uses the test only to decide when a step ends, and `benches/pin_sweep.py` judges every step again and fails the run on any step that has not settled.
+
+The post script is stricter than the geometric rule alone in three ways. A drift that grows or turns back fails the step. A change still to come is also estimated from the slope inside the last window times the time constant that the ratio gives, and the larger estimate counts. Drifts under a hundredth of the tolerance count as solver noise. The rule alone accepted an overshoot whose windows straddle its peak, the second case of the design review's finding 2, and the slope check refuses it.
+
+| Figure | Meaning |
+|---|---|
+| `pce_peak_pct` | the largest PCE of the settled steps, in percent |
+| `pin_peak_dbm` | PIN of that step |
+| `pr1_db` | PIN range with PCE over 20%, both edges interpolated linearly in PCE against PIN in dBm; 0 when no step is over 20% |
+| `pr2_db` | the same over 0.8 times `pce_peak_pct` |
+| `pce_fft_diff_pct` | the difference between PCE from the averaged v times i and from an FFT of the same voltage and current, in percent of PCE, at the peak step |
+| `steps`, `simulated_us`, `cpu_s` | the cost of the run, the last from ngspice's analysis time |
+
+Where an edge is not crossed inside the sweep, `pr1_db` is not printed. The script prints `pr1_db_lower_bound` with a note instead, and the row fails for want of its figure. The peak is the best sampled step and never a fit. A parabola through it and its neighbours is printed as a note only, because the design review found that a fit across steps 0.2 V apart reads the peak high.
+
+At all fifteen corners on the extracted `rect3` (`signoff run signoff/rect3.toml --only spec`), every step settled and every binding row of the sweep is met:
+
+| Figure | Worst | Corner | Range over the corners | Limit |
+|---|---|---|---|---|
+| `pce_peak_pct` | 34.82% | sf 125 C | 34.82 to 41.84% | at least 30% |
+| `pr1_db` | 16.49 dB | sf -40 C | 16.49 to 21.05 dB | at least 10 dB |
+| `pr2_db` | 10.70 dB | sf -40 C | 10.70 to 12.82 dB | at least 6 dB (stretch) |
+| `pce_fft_diff_pct` | 0.2141% | fs 27 C | 0.2135 to 0.2141% | at most 2% |
+
+At tt and 27 C the peak is 38.33% at -7.42 dBm, and PCE stays over 20% from -14.32 to +4.73 dBm. The schematic gives 44.87% and 22.68 dB there, so extraction costs about 6.5 points of peak PCE. The stretch row of a 50% peak is not met at any corner.
+
+The FFT check resamples the last window of the peak step at 128 points a cycle with linear interpolation and sums the cross-spectrum of voltage and current over the carrier's harmonics. Linear interpolation of 20 ps points lowers each waveform's fundamental by about (omega h)^2 / 12, so the FFT reads PIN about 0.21% low at 900 MHz, against the limit of 2%.
 
 ## Sign-off cells
 
@@ -165,4 +210,6 @@ The cells with transistors, the pair, the stage, `rect3` and `base3` among them,
 
 ## Tests
 
-The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The Magic tests also refuse a chain of 0, 1, 2.5, 7 or `three` stages, a chain with no stage count, a baseline given bias parts, a hold capacitor of no units, a limiter chain one diode too long and a missing load capacitor, and draw a two-stage chain. `checks/implants.py` requires every poly resistor body inside URPM and every native gate inside HVNTM through the hierarchy, and a test runs it on every cell in `build/cells.tsv`, because Magic has written GDS without them (review row L2). Another test measures `rect3` and `base3` with KLayout and compares them with the area that `chain` reports. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stages' VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring. `vout_short` (VOUT's riser joined to hi2's), `mim_tenth` (stage 2's coupling arrays drawn with one unit of ten) and `bias_open` (MP1's gate cut from its bias diode) must each fail the LVS of `rect3`. The `spec:sensitivity` entry of `mim_tenth` and the `spec:pr1` entry of `bias_open` come with their benches.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The Magic tests also refuse a chain of 0, 1, 2.5, 7 or `three` stages, a chain with no stage count, a baseline given bias parts, a hold capacitor of no units, a limiter chain one diode too long and a missing load capacitor, and draw a two-stage chain. `checks/implants.py` requires every poly resistor body inside URPM and every native gate inside HVNTM through the hierarchy, and a test runs it on every cell in `build/cells.tsv`, because Magic has written GDS without them (review row L2). Another test measures `rect3` and `base3` with KLayout and compares them with the area that `chain` reports. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stages' VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring. `vout_short` (VOUT's riser joined to hi2's), `mim_tenth` (stage 2's coupling arrays drawn with one unit of ten) and `bias_open` (MP1's gate cut from its bias diode) must each fail the LVS of `rect3`. The `spec:pr1` entry of `bias_open` reruns the PIN sweep on the patched layout, and the `spec:sensitivity` entry of `mim_tenth` comes with the sensitivity bench.
+
+`tests/python/test_pin_sweep.py` holds the PIN sweep's post script to cases written in the test. The settle rule is tried just inside and just past 0.2% of VOUT and 5 mV, on drifts that grow, turn back or lie at noise level, and on the two waveforms of the design review's finding 2, which `tests/cases/pin_sweep/make_cases.py` writes: a PCE that reads 25.0% at 1 us and settles near 12.4%, and an overshoot to 1.76 V that decays to 0.93 V over 12 us. Both must fail. The crossings are tried just above and just below 20% and 0.8 times the peak at each edge, against a hand reading (10% at -15 dBm and 30% at -12 dBm cross 20% at -13.5 dBm), with unequal peaks in both orders, a sweep that never leaves the range (a bound and a note, never a figure) and one that never enters it (0 dB). PIN is held within 0.1% to the hand value A^2/R of an analytic RC pair on both pins, and within 0.5% to an ngspice run of the same pair driven like the bench. A missing or garbled file of each kind, a NaN, time that stalls and an unsettled step must each fail.

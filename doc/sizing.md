@@ -68,7 +68,7 @@ Both worked cases imply a carrier near 900 MHz.
 | hold, one a rail | 2.0 pF | 25 | 6.175 um | 2.000 pF |
 | CL | 2.0 pF | 25 | 6.175 um | 2.000 pF |
 
-Each bleed is written as one `res_xhigh_po_0p35` of 204.0 um, the summed length of its twenty-three drawn segments of 8.87 um, which netgen merges in series. In ngspice at tt it reads 1.5046 MOhm against 1.4998 MOhm for the twenty-three segments (`tests/python/test_bleed_value.py`). The kit's model takes 0.0592 um off the length of each device, so the one device keeps 22 of those trims as body, 0.64% more, and lacks the 44 heads of the inner segments, 0.32% less. The kit's body resistor is a behavioural element, and over 0.3 us a twenty-segment form of the earlier 1 MOhm bleed took 60.4 s of analysis against 5.5 s for one device, so the layout's extracted netlist, which keeps every segment, will cost several times as much to simulate unless the bleed is drawn as one bent device.
+Each bleed is one `res_xhigh_po_0p35` of 203.38 um, drawn as one body bent into 20 columns, and it reads 1.4999 MOhm in ngspice at tt (`tests/python/test_bleed_value.py`). The kit's body resistor is a behavioural element that is slow to simulate. An earlier form of the bleed drawn as twenty-three straight bodies put 138 of them into the extracted `rect3`, and the extracted chain then cost 19 times the CPU of the schematic at tt with KLU, against 2.1 times with one body a bleed (Simulation budget, section Extracted netlist).
 
 ## Smoke run
 
