@@ -3,10 +3,15 @@
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TCLSH   ?= tclsh
-PYTHON  ?= python3
+# Debian's own interpreter, which has the python3-pytest and python3-numpy
+# packages that .ci/run installs, whatever python3 comes first on PATH
+PYTHON  ?= /usr/bin/python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 LIBRARY := $(wildcard lib/lustretile/*.tcl)
+
+# Magic in batch mode, through a script that exits 1 on any Tcl error
+BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/batch.tcl
 
 TCL_TESTS := $(wildcard tests/tcl/*.test)
 
@@ -32,28 +37,32 @@ design: sizes
 
 cells: build/cells.tsv
 
-build/cells.tsv: $(LIBRARY) design/rect3.tcl scripts/cells.tcl
+build/cells.tsv: $(LIBRARY) design/rect3.tcl scripts/cells.tcl scripts/batch.tcl
 	rm -rf build/gds build/mag
 	mkdir -p build
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/cells.tcl > build/cells.log 2>&1 || { tail -n 40 build/cells.log; exit 1; }
+	$(BATCH) scripts/cells.tcl < /dev/null > build/cells.log 2>&1 || { tail -n 40 build/cells.log; exit 1; }
 	@grep '^cell ' build/cells.log
 
-# Check the guard rings and pockets of the stage and both chains
+# Check the guard rings and pockets of the stage and both chains, and of
+# every leaf cell with a deep n-well, whose VSS ring the tile draws
 RING_CELLS := stage rect3 base3
+POCKET_CELLS := nsw_pocket limiter
 
 ringcheck: cells
-	@status=0; for cell in $(RING_CELLS); do \
-		echo "ringcheck $$cell"; \
-		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) checks/ringcheck.tcl build/gds/$$cell.gds $$cell \
+	@status=0; for cell in $(RING_CELLS) $(POCKET_CELLS); do \
+		mode=; case " $(POCKET_CELLS) " in *" $$cell "*) mode=leaf;; esac; \
+		echo "ringcheck $$cell $$mode"; \
+		$(BATCH) checks/ringcheck.tcl build/gds/$$cell.gds $$cell $$mode \
 			< /dev/null > build/ringcheck-$$cell.log 2>&1 || status=1; \
-		grep '^ringcheck:' build/ringcheck-$$cell.log; \
+		grep '^ringcheck:' build/ringcheck-$$cell.log || status=1; \
 	done; exit $$status
 
 # Build a DFB chain of STAGES stages from the same size dict
 STAGES ?= 3
 
-chain: $(LIBRARY) design/rect3.tcl scripts/chain.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/chain.tcl $(STAGES) build/chain$(STAGES) \
+chain: $(LIBRARY) design/rect3.tcl scripts/chain.tcl scripts/batch.tcl
+	mkdir -p build
+	$(BATCH) scripts/chain.tcl $(STAGES) build/chain$(STAGES) \
 		< /dev/null > build/chain$(STAGES).log 2>&1 || { tail -n 40 build/chain$(STAGES).log; exit 1; }
 	@grep '^chain ' build/chain$(STAGES).log
 
@@ -68,7 +77,7 @@ views: netlists
 test: all ringcheck test-tcl test-python signoff
 
 test-tcl: all
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/tcl/all.tcl
+	$(BATCH) tests/tcl/all.tcl < /dev/null
 	@for test in $(TCL_TESTS); do \
 		echo "tclsh $$test"; \
 		$(TCLSH) $$test || exit 1; \

@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,8 @@ import numpy as np
 STEPS_FILE = "pin_sweep.steps"
 RAW_FILE = "pin_sweep.raw"
 USAGE_FILE = "pin_sweep.rusage"
+CHECKS_FILE = "pin_sweep.checks"
+VERDICT_FILE = "pin_sweep.verdict"
 USAGE_LINE = "Total analysis time (seconds) = "
 REQUIRED = ("vrfp", "vrfn", "irfp", "irfn", "vout")
 SETTINGS = ("frequency", "rload", "cycles", "spacing")
@@ -116,7 +119,7 @@ def read_raw(path):
     return vectors
 
 
-def read_steps(path):
+def read_steps(path, need_steps=True):
     try:
         text = Path(path).read_text(encoding="ascii")
     except (OSError, UnicodeDecodeError) as error:
@@ -137,6 +140,14 @@ def read_steps(path):
             if keyword in settings:
                 raise SweepError(f"{where}: {keyword} given twice")
             settings[keyword] = number_of(words[1], where)
+        elif keyword == "probes":
+            # the gate biases that the deck writes, each of which must be in the waveforms
+            if "probes" in settings:
+                raise SweepError(f"{where}: probes given twice")
+            names = [word.lower() for word in words[1:]]
+            if not names or any(not name.startswith("bias_") for name in names) or len(set(names)) != len(names):
+                raise SweepError(f"{where}: probes takes distinct bias_ names")
+            settings["probes"] = names
         elif keyword == "step":
             if len(words) != 5:
                 raise SweepError(f"{where}: step takes an index, an amplitude, a start and an end")
@@ -146,6 +157,8 @@ def read_steps(path):
             raise SweepError(f"{where}: unknown keyword {keyword}")
 
     # Check the settings
+    if "probes" not in settings:
+        raise SweepError(f"{path}: no probes line")
     for keyword in SETTINGS:
         if keyword not in settings:
             raise SweepError(f"{path}: no {keyword} line")
@@ -155,7 +168,7 @@ def read_steps(path):
     if cycles != round(cycles):
         raise SweepError(f"{path}: cycles must be a whole number")
     settings["cycles"] = int(round(cycles))
-    if not steps:
+    if need_steps and not steps:
         raise SweepError(f"{path}: no step lines")
 
     # Check the steps against each other and their windows
@@ -445,8 +458,90 @@ def read_usage(path):
     return seconds
 
 
+def read_checks(path):
+    try:
+        text = Path(path).read_text(encoding="ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise SweepError(f"{path}: cannot read ({error})")
+
+    # Each line is one judgement that the deck asked for during the run
+    checks = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        where = f"{path}:{number}"
+        if len(words) != 5 or words[0] != "check":
+            raise SweepError(f"{where}: not a check line: {line!r}")
+        start, end, settled, seconds = (number_of(word, where) for word in words[1:])
+        if settled not in (0, 1):
+            raise SweepError(f"{where}: settled must be 0 or 1, not {words[3]}")
+        if end <= start or seconds < 0:
+            raise SweepError(f"{where}: a check must end after it starts and take a positive time")
+        checks.append({"start": start, "end": end, "settled": int(settled), "cpu_s": seconds})
+    if not checks:
+        raise SweepError(f"{path}: no check lines")
+    return checks
+
+
+def verdict_text(index, settled, pce):
+    # An ngspice ASCII raw file of one point, which the deck loads
+    return ("Title: pin_sweep settle check\nDate: none\nPlotname: verdict\nFlags: real\n"
+            "No. Variables: 3\nNo. Points: 1\nVariables:\n"
+            "\t0\tindex\tnotype\n\t1\tverdict_settled\tnotype\n\t2\tverdict_pce\tnotype\n"
+            f"Values:\n 0\t{index:.1f}\n\t{settled:.1f}\n\t{pce:.9e}\n")
+
+
+def check_vectors(vectors, settings, path):
+    # Refuse waveforms without a quantity that the settle test must read
+    missing = [name for name in REQUIRED + tuple(settings["probes"]) if name not in vectors]
+    if missing:
+        raise SweepError(f"{path}: no vector {' '.join(missing)}")
+
+
+def check(folder, start_word, end_word):
+    # Judge the step that the deck is running, from its start to now
+    # The deck ends a step on this verdict, so that the step ends where
+    # the post script finds it settled, and takes its PCE from here too.
+    verdict = folder / VERDICT_FILE
+    if verdict.exists():
+        verdict.unlink()
+    start = number_of(start_word, "check start")
+    end = number_of(end_word, "check end")
+    settings, steps = read_steps(folder / STEPS_FILE, need_steps=False)
+    before = steps[-1]["end"] if steps else 0.0
+    window = settings["cycles"] / settings["frequency"]
+    if abs(start - before) > 1e-9 * max(before, window):
+        raise SweepError(f"the step under check starts at {start:g} s, not where step {len(steps)} ends")
+    if end - window - 2 * settings["spacing"] < start - 1e-9 * window:
+        raise SweepError(f"the step under check, {start:g} s to {end:g} s, is too short for its windows")
+    vectors = read_raw(folder / RAW_FILE)
+    check_vectors(vectors, settings, folder / RAW_FILE)
+    if end > vectors["time"][-1] * (1 + 1e-12):
+        raise SweepError(f"the check ends at {end:g} s, after the run at {vectors['time'][-1]:g} s")
+    step = {"index": len(steps) + 1, "start": start, "end": end}
+    results = settle_step(vectors, step, settings)
+    settled = all(result["settled"] for result in results.values())
+    figure = step_figures(vectors, step, settings)
+    verdict.write_text(verdict_text(step["index"], settled, figure["pce_pct"]), encoding="ascii")
+    seconds = clock.process_time()
+    with open(folder / CHECKS_FILE, "a", encoding="ascii") as checks:
+        checks.write(f"check {start!r} {end!r} {int(settled)} {seconds:.3f}\n")
+    name, worst = worst_settle(results)
+    print(f"check: step {step['index']} to {end:g} s, {'settled' if settled else 'not settled'}, "
+          f"PCE {figure['pce_pct']:.4f} %, worst {ratio_of(worst):.3g} of tolerance on {name}")
+    return 0
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
+    if arguments[:1] == ["--check"]:
+        if len(arguments) not in (3, 4):
+            print("usage: pin_sweep.py --check START END [folder]", file=sys.stderr)
+            return EXIT_INPUT
+        try:
+            return check(Path(arguments[3] if len(arguments) == 4 else "."), arguments[1], arguments[2])
+        except (SweepError, RunFailure) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return EXIT_INPUT
     if len(arguments) > 1:
         print("usage: pin_sweep.py [folder]", file=sys.stderr)
         return EXIT_INPUT
@@ -466,17 +561,15 @@ def main(argv=None):
 
 def sweep(folder):
     # Read both inputs
-    for name in (STEPS_FILE, RAW_FILE, USAGE_FILE):
+    for name in (STEPS_FILE, RAW_FILE, USAGE_FILE, CHECKS_FILE):
         if not (folder / name).is_file():
             raise SweepError(f"{folder / name}: no such file")
     settings, steps = read_steps(folder / STEPS_FILE)
     seconds = read_usage(folder / USAGE_FILE)
+    checks = read_checks(folder / CHECKS_FILE)
+    check_seconds = sum(item["cpu_s"] for item in checks)
     vectors = read_raw(folder / RAW_FILE)
-    missing = [name for name in REQUIRED if name not in vectors]
-    if missing:
-        raise SweepError(f"{folder / RAW_FILE}: no vector {' '.join(missing)}")
-    if not any(name.startswith("bias_") for name in vectors):
-        raise SweepError(f"{folder / RAW_FILE}: no bias_ vector")
+    check_vectors(vectors, settings, folder / RAW_FILE)
     time = vectors["time"]
     print(f"note: read {len(vectors) - 1} vectors of {len(time)} points and {len(steps)} steps from {folder}")
 
@@ -531,7 +624,10 @@ def sweep(folder):
     # Record the cost of the run
     print(f"steps = {len(steps)}")
     print(f"simulated_us = {1e6 * steps[-1]['end']:.4f}")
-    print(f"cpu_s = {seconds:.2f}")
+    print(f"note: ngspice's analysis took {seconds:.2f} CPU-s and {len(checks)} settle checks "
+          f"{check_seconds:.2f} CPU-s")
+    print(f"checks = {len(checks)}")
+    print(f"cpu_s = {seconds + check_seconds:.2f}")
     return 0
 
 

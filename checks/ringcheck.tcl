@@ -61,8 +61,12 @@ proc ringcheck::arguments {words script} {
         error "cannot find the script's own path in the command line"
     }
     set rest [lrange $words [expr {$index + 1}] end]
-    if {[llength $rest] != 2} {
-        error "usage: magic -dnull -noconsole -rcfile RC [file tail $script] LAYOUT.gds CELL"
+    set usage "usage: magic -dnull -noconsole -rcfile RC [file tail $script] LAYOUT.gds CELL \[leaf\]"
+    if {[llength $rest] == 2} {
+        lappend rest tile
+    }
+    if {[llength $rest] != 3 || [lindex $rest 2] ni {tile leaf}} {
+        error $usage
     }
     return $rest
 }
@@ -738,7 +742,9 @@ proc ringcheck::nets {cell pieces} {
 }
 
 # Run every rule on a cell
-proc ringcheck::check {path cell} {
+# A leaf cell is checked by every rule but the VSS ring round its
+# pockets, which the tile that places it draws.
+proc ringcheck::check {path cell {mode tile}} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ringcheck-[pid]]
     file delete -force $folder
     file mkdir $folder
@@ -836,7 +842,9 @@ proc ringcheck::check {path cell} {
     }
 
     # check each pocket for a closed p+ ring on VSS in the substrate
-    if {[llength $pockets]} {
+    if {[llength $pockets] && $mode eq "leaf"} {
+        say "leaf cell: the p+ ring on VSS round its [llength $pockets] pockets is left to the tile"
+    } elseif {[llength $pockets]} {
         set taps [pieces $substrate_ptap]
         set names [nets $cell $taps]
         set walls {}
@@ -867,8 +875,8 @@ proc ringcheck::main {words script} {
     set pockets 0
     set spent [lindex [time {
         if {[catch {
-            lassign [arguments $words $script] path cell
-            lassign [check $path $cell] switches pockets
+            lassign [arguments $words $script] path cell mode
+            lassign [check $path $cell $mode] switches pockets
         } message]} {
             fail "cannot check: $message"
         }

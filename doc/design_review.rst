@@ -3,7 +3,7 @@ Design review
 
 The first release is ``rect3``, a three-stage cross-coupled CMOS rectifier with single-sided diode-configured PMOS bias (DFB) for a 900 MHz tag, drawn on the SKY130 thick-oxide devices. Its plan was reviewed twice before design work began. The first review found six serious and two minor faults, and a second review of the fixed plan raised four more cases.
 
-Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, V4 and M2 from the reviews of the limiter, M1 from the runs made while planning and R3 from the review of the rail-referenced change, and L1 from a random draw of shrunk dimensions in the leaf drawing code. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
+Rows 1 to 8 are the first review's findings, with figures from schematic ngspice runs of the starting sizes (ideal capacitors, no extraction, tt and 27 C unless a corner is named). Rows S1 to S4 are the second review's cases. S1 and S2 have been run on the rail-referenced schematic at tt, and S3 and S4 have not been simulated yet. Rows R1 and R2 come from the review of the rail-referenced change, V2 and V3 from the review of the stress stimulus and the stage-1 levers, V4 and M2 from the reviews of the limiter, M1 from the runs made while planning and R3 from the review of the rail-referenced change,, L1 from a random draw of shrunk dimensions in the leaf drawing code, and B1 to B6 from the measurements of the third review, made on what had landed. They hold what the stage sizing and the limiter study measured on the schematic (Sizing, sections Stage sizing, Width study and Limiter). A row marked not built yet has no test today, and you find the part of the build order that adds it in the last column (1 hand sizing, 2 leaf cells, 3 tiling, 4 netlists, 5 benches, 6 corners and mismatch, 7 layout and sign-off, 8 views). The open-items list is ``signoff/pending``, which CI prints after every sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The old settle rule (two adjacent 20-cycle windows within 0.2%) accepts steps that still drift. At 1 MOhm and 0.45 V per pin it passes at 0.89 us on a 1.76 V overshoot, while VOUT is 0.93 V at 12 us. At 100 kOhm it accepts a PCE of 25.0% that settles at 12.8% or less.
      - serious
      - Three 100-cycle windows at least 0.5 us apart are read on VOUT and every gate-node bias, and the change still to come is extrapolated geometrically. It must stay under 0.2% of VOUT and 5 mV, and a drift that does not shrink fails the step. A 100 us reference run at tt must agree with the short form within 0.1 dB.
-     - The PIN sweep's post script (``benches/pin_sweep.py``) applies the rule to every step, and ``tests/python/test_pin_sweep.py`` builds both waveforms and requires the script to reject them. The rule as written accepted the overshoot, because its windows straddle the peak and leave a small d2, so the script also refuses a drift that turns back and takes the larger of the series and the slope inside the last window times the ratio's time constant. The 100 us reference run is not made yet.
+     - The PIN sweep's post script (``benches/pin_sweep.py``) applies the rule to every step, and ``tests/python/test_pin_sweep.py`` builds both waveforms and requires the script to reject them. The rule as written accepted the overshoot, because its windows straddle the peak and leave a small d2, so the script also refuses a drift that turns back and takes the larger of the series and the slope inside the last window times the ratio's time constant. The deck ends each step on the same script's verdict (``--check``), so the step ends where the post script finds it settled. The 100 us reference run is not made yet.
    * - 3
      - The CI time budget is several times too small. Simulation costs 9 to 14 CPU-s per microsecond at 100 kOhm and up to 33 at low PIN into 1 MOhm, plus 11 s to load the models. Settled 1 MOhm steps need over 12 us, so 15 corners, 10 mismatch samples and the spec faults take over 260 CPU-min, over 2 hours on 2 cores.
      - serious
      - The budget is rebuilt from the measured rates, with a target of 4 CPU-min a corner for all short forms on the extracted netlist. Open load, input impedance and start-up move to the full form, and each spec fault's rerun is counted.
-     - The PIN sweep prints its CPU time at every corner (Simulation budget, section PIN sweep). On the extracted ``rect3`` it cost 673 to 1,491 CPU-s a corner, 257 CPU-min for fifteen corners and 37.8 minutes on eight cores in ``signoff run signoff/rect3.toml --only spec``, 11 to 25 CPU-min a corner against the share of about 6 for all short forms together. It stands as an open item until the warm starts and the budget issue cut it.
+     - The PIN sweep prints its CPU time at every corner (Simulation budget, section PIN sweep). On the extracted ``rect3`` it cost 543 to 995 CPU-s a corner, 200 CPU-min for fifteen corners and 30.8 minutes on eight cores in ``signoff run signoff/rect3.toml --only spec``, 9 to 17 CPU-min a corner against the share of about 6 for all short forms together. The run before, whose control block kept its own copy of the settle rule and ran some steps to the cap of 40 chunks, cost 257 CPU-min. It stands as an open item until the warm starts and the budget issue cut it.
    * - 4
      - ``mim_tenth`` cannot fail the sensitivity row, because PIN is measured at the pins and the MiM divider is lossless. With C1 = C2 = 80 fF into 1 MOhm, 1 V is reached at about -16.5 dBm against about -17.5 dBm intact at the same 8 us, and 1.00 V at -17.0 dBm in a second run. Both are far inside -10 dBm.
      - serious
@@ -43,7 +43,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Sizing for least on-resistance moves the wrong way. With 8 um switches PCE_PEAK is 27.2% at tt_27, 24.9% at sf_27 and 25.7% at ss_m40 before extraction. About half the absorbed power goes into gate and junction charge, which grows with width (33.1% at 4 um, 27.2% at 8 um, 20.4% at 16 um).
      - serious
      - Widths are chosen for the least total loss at the worst corners, starting at 4 um. The stress rows stay in the loop, because narrower switches need more drive to reach +5 dBm.
-     - ``sizing/size_stage.tcl`` chooses the widths for the least modelled loss at sf_27 and ss_m40 with the stress in the loop, and the width study reports PCE_PEAK against width at sf_27, ss_m40, ss_125 and ff_m40 before extraction (Sizing, sections Stage sizing and Width study). The loss split in ngspice puts under 0.2% of PIN in gate and junction charge and 21% to 28% in reverse current, mostly in the native NMOS, so the NMOS is kept narrow and the PMOS made wide. The chosen 4 um NMOS and 14 um PMOS reach 42.2% at sf_27 and 47.4% at ss_m40.
+     - ``sizing/size_stage.tcl`` chooses the widths for the least modelled loss at sf_27 and ss_m40 with the stress in the loop, and the width study reports PCE_PEAK against width at sf_27, ss_m40, ss_125 and ff_m40 before extraction (Sizing, sections Stage sizing and Width study). The loss split in ngspice puts under 0.2% of PIN in gate and junction charge and 21% to 28% in reverse current, mostly in the native NMOS, so the NMOS is kept narrow and the PMOS made wide. The chosen 4 um NMOS and 14 um PMOS reach 41.76% at sf_27 and 47.44% at ss_m40 with the refined peak fit (Sizing, section Refined peak).
    * - 7
      - At high PIN the crest of g1 forward-biases D1's drain junction, which is the emitter of a vertical PNP that the models do not hold. At 100 kOhm and +5.5 dBm, g1 - VOUT in stage 3 swings from -2.86 V to +0.96 V, and reaches +1.09 V at 1.6 V per pin.
      - minor
@@ -124,6 +124,36 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - The CI budget left out two of the three stress loads. 45 stress runs at two amplitudes of about 3 us add about 70 CPU-min, so the total is about 380 CPU-min, over 3 hours on 2 cores.
      - serious
      - The budget names 2 cores and 120 CPU-min, and the short forms target about 6 CPU-min a corner together. Light-load stress runs use two bracketing amplitudes and interpolation.
-     - Measured for the PIN sweep only: 11 to 25 CPU-min a corner on the extracted ``rect3`` (row 3), so the sweep alone passes the whole share, before the stress bench exists. The extracted chain costs 41.5 CPU-s a simulated microsecond at tt, 2.07 times the schematic with one bleed body each and KLU, where bleeds of 23 bodies cost 382. Both stand as open items.
+     - Measured for the PIN sweep only: 9 to 17 CPU-min a corner on the extracted ``rect3`` (row 3), so the sweep alone passes the whole share, before the stress bench exists. The extracted chain costs 41.5 CPU-s a simulated microsecond at tt, 2.07 times the schematic with one bleed body each and KLU, where bleeds of 23 bodies cost 382. Both stand as open items.
+   * - B1
+     - Split bleeds make the extracted chain ten times slower to simulate. At tt, 1.1 V a pin, 100 kOhm, the chain costs 24 to 27 CPU-s a simulated microsecond as drawn in the schematic and 258 to 267 with each bleed as 23 bodies, because of the kit resistor's voltage-dependent body.
+     - serious
+     - Each bleed is one continuous body, bent where the outline needs it (Library).
+     - The extracted ``rect3`` holds one poly resistor a bleed and costs 41.5 CPU-s a simulated microsecond with KLU against the schematic's 20.1 (Simulation budget, section Extracted netlist), 2.07 times, against the plan's 1.25. It stands as a listed miss.
+   * - B2
+     - A short run from rest reads the 1 MOhm sensitivity optimistic: at ss -40 C, -20.27 dBm from 2 us runs against -20.01 dBm settled at 10 and 16 us.
+     - serious
+     - No short run from rest is accepted at the sensitivity point; steps start warm from a state table and run in chunks until the settle test passes.
+     - Not built yet: the sensitivity bench and the state table (part 5).
+   * - B3
+     - A three-point parabola through drives 0.2 V apart reads the width study's PCE peak high: at sf 27 C the fit gave 42.16%, where drives 0.05 V apart give 41.76% without and 41.73% with the limiter.
+     - minor
+     - The width study refines the peak: from the best of its six drives it steps 0.05 V at a time to the better neighbour until the best run has a lower run on each side, and fits the parabola through that run and its two neighbours. The fit through six drives is printed beside it.
+     - ``tests/tcl/width_study.test`` holds the fit to a hand-calculated vertex with the higher neighbour on either side, a skewed curve on which the wide fit overshoots and the refined one does not, and refused short, garbled and missing runs. The chosen 4/14 rows rerun at sf 27 C, ss -40 C, ss 125 C and ff -40 C (Sizing, section Refined peak) give 41.76% at sf 27 C without and 41.74% with the limiter, against 42.16% and 42.13% for the wide fit, and 47.44%, 45.28% and 43.48% at the other corners without the limiter. The wide fit also read up to 0.37 points low at ff -40 C. The other widths' rows were not rerun. At ss -40 C the best drive and its lower neighbour still drifted 0.35% and 1.0% within their 1 us, so the refined peak there reads high by about that much, and no flag marks a fitted peak as unsettled (a listed miss).
+   * - B4
+     - A Magic build that stops on a Tcl error exits 0. With the pocket's n+ tap call removed, Magic stopped at ``nsw_pocket`` after one cell and ``make cells`` exited 0; a parse error in the library did the same, and Make stopped only because no cell line was printed.
+     - serious
+     - Every Magic script that the Makefile runs is sourced by ``scripts/batch.tcl``, which exits 1 on any Tcl error and prints it with its trace, and each recipe shows the log's tail.
+     - ``tests/python/test_build_failure.py`` builds copies of the project with two planted errors (the pocket's tap call left out, and an unclosed bracket at the end of a library file) and requires ``make cells`` and ``make chain`` to fail and print the error; a plain copy must build.
+   * - B5
+     - A deep n-well left out passes DRC and LVS. With it removed from the pocket drawing, ``nsw_pocket`` and ``limiter`` passed both, and only a crash of the resistance extraction stopped the limiter.
+     - serious
+     - The ring check fails every NMOS that is not over deep n-well, with its instance and position, and ``make ringcheck`` runs it on the stage and both chains and, as leaf cells whose VSS ring the tile draws, on ``nsw_pocket`` and ``limiter``.
+     - The ``[[fault]]`` entry ``dnwell_removed`` (the limiter's deep n-well erased in its drawing code) must make ``make ringcheck`` print "not over deep n-well"; ``signoff run`` on a configuration of that entry alone passed it in 7 s. ``tests/tcl/ringcheck.test`` runs the leaf mode on drawn cases (a limiter and a pocket without outer ring pass, an NMOS with no deep n-well and a hole in it fail) and on the built ``nsw_pocket`` and ``limiter``.
+   * - B6
+     - A port label can shrink to a sliver unseen: with the MiM top plate moved in by 0.005 um at one edge, its ``T`` label became a 0.075 by 5 um strip and every test passed, because the port test compared names only.
+     - minor
+     - ``checks/portcheck.tcl`` reads each written GDS and requires every pin to lie wholly on the metal it names and to reach that metal's edge on all four sides, with metal3 under a capacitor left out because no via may land there.
+     - ``tests/tcl/all.tcl`` runs the check on every cell of the catalog, on unit cases (a pin one grid step short, a pin inside its plate, a pin past its metal, a pin with no label, a port with no pin, a missing or garbled file), and on the MiM cell built from a copy with the shrunk plate, which must fail on ``T``. The pins of ``stage``, ``rect3`` and ``base3`` mark one end of longer wires and fail the rule; they stand as a listed miss.
 
 The first review also found much of the plan sound. The stage connections, body ties and well potentials rectify and stack as intended. The direction of D1 and the phasing of C3 and C4 match the review (Recent Development of High-PCE CMOS RF-DC Rectifier With Wide PIN Dynamic Range), Section VII.C, and the MiM top plates face the switch and gate nodes. The link budget gives 898.1 MHz and 900.6 MHz, and the ripple on CL at 100 kOhm is 0.28%. Stress at +5 dBm into 100 kOhm with 8 um switches peaked at 4.26 V to 4.44 V (the VGD of MP1) at tt and ff -40 C. The dnwell.3 and nwell.7 spacings are sound, and Magic extracts no parasitic well diodes that would disturb LVS.

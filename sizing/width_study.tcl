@@ -14,12 +14,13 @@ namespace eval study {
         -out build/study/width_study.tsv \
         -sizes design/rect3.tcl \
     ]
-    variable limiters {none shunt}
+    variable limiters {none shunt limited}
     variable width_range {1.0 20.0}
     variable most_jobs 6
 
     # plan the sweep, the stress search and the sensitivity
     variable pce_amplitudes {0.6 0.8 1.0 1.2 1.5 1.9}
+    variable refine_step 0.05
     variable stress_loads {100k 100e3 2.5 1meg 1e6 2.8 1t 1e12 2.8}
     variable target_dbm 5.0
     variable sensitivity [dict create corner ss temp -40 rload 1e6 vout 1.0 start 0.45 stop 4e-6]
@@ -184,7 +185,8 @@ proc study::mos_sizes {w l} {
 
 # Write rect3 at one switch width
 # A width such as 2/8 gives the NMOS and the PMOS switches their own
-# total widths, a single number gives both the same.
+# total widths, a single number gives both the same.  The limiter
+# limited is the one that rect3 carries, with the sizes of the size dict.
 proc study::netlist {sizes width limiter} {
     lassign [split $width /] wn wp
     if {$wp eq ""} {
@@ -193,6 +195,9 @@ proc study::netlist {sizes width limiter} {
     foreach key {switch_n switch_p} total [list $wn $wp] {
         dict set sizes chosen $key w [expr {$total / 2.0}]
         dict set sizes chosen $key nf 2
+    }
+    if {$limiter eq "limited"} {
+        return [lustretile::netlist::rectifier rect3 $sizes dfb 1]
     }
     set text [lustretile::netlist::rectifier rect3 $sizes dfb 0]
     if {$limiter eq "none"} {
@@ -237,6 +242,14 @@ proc study::parabola {points} {
     if {[llength $points] < 3} {
         error "width_study: a PCE peak needs 3 points, not [llength $points]"
     }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "width_study: a PCE point is a PIN and a PCE, not '$point'"
+        }
+        foreach value $point {
+            real "a PCE point" $value
+        }
+    }
     set points [lsort -real -index 0 $points]
     set best 0
     for {set i 1} {$i < [llength $points]} {incr i} {
@@ -265,6 +278,97 @@ proc study::parabola {points} {
     set x [expr {($x0 + $x1) / 2.0 - $slope0 / (2.0 * $curve)}]
     set y [expr {$y0 + ($x - $x0) * $slope0 + $curve * ($x - $x0) * ($x - $x1)}]
     return [list $x $y ""]
+}
+
+# Read the PCE point of one run
+proc study::pce_point {amplitude result} {
+    foreach key {pin_dbm pce_pct} {
+        if {[catch {dict exists $result $key} found] || !$found} {
+            error "width_study: the run at $amplitude V gives no $key"
+        }
+    }
+    return [list [real pin_dbm [dict get $result pin_dbm]] [real pce_pct [dict get $result pce_pct]]]
+}
+
+# Refine the PCE peak on a finer grid of drives
+# Runs holds the sweep's runs by amplitude.  Starting from the best run,
+# the runner fills in the drives one step either side and the search
+# moves to a better neighbour until the best has both neighbours below
+# it, never leaving the sweep's range.  The parabola then goes through
+# the best and its two neighbours one step apart, because one through
+# the sweep's wider spacing reads the peak high on the skewed curve.
+# Returns the fit, the best drive, the three fitted points, the runs by
+# amplitude with the new ones, and the count of new runs.
+proc study::refine {runner runs step tries} {
+    if {![string is double -strict $step] || !($step > 0) || $step == Inf} {
+        error "width_study: a refining step must be a number over 0 V, not '$step'"
+    }
+    if {[dict size $runs] < 3} {
+        error "width_study: a PCE peak needs 3 points, not [dict size $runs]"
+    }
+
+    # index the runs by a fixed format of their amplitude
+    set grid [dict create]
+    dict for {amplitude result} $runs {
+        pce_point $amplitude $result
+        set key [format %.4f [real amplitude $amplitude]]
+        if {[dict exists $grid $key]} {
+            error "width_study: two runs share the amplitude $key V"
+        }
+        dict set grid $key $result
+    }
+    set amplitudes [lsort -real [dict keys $grid]]
+    set least [lindex $amplitudes 0]
+    set most [lindex $amplitudes end]
+
+    # start from the best run of the sweep
+    set center $least
+    foreach amplitude $amplitudes {
+        if {[dict get $grid $amplitude pce_pct] > [dict get $grid $center pce_pct]} {
+            set center $amplitude
+        }
+    }
+
+    # climb one step at a time
+    set count 0
+    for {set moves 0} {1} {incr moves} {
+        if {$moves > $tries} {
+            error "width_study: the refined PCE peak still moved after $tries steps from the sweep's best"
+        }
+        set around {}
+        foreach offset [list [expr {-$step}] 0 $step] {
+            set amplitude [format %.4f [expr {$center + $offset}]]
+            if {$amplitude < $least - 1e-6 || $amplitude > $most + 1e-6} {
+                continue
+            }
+            if {![dict exists $grid $amplitude]} {
+                set result [{*}$runner $amplitude]
+                pce_point $amplitude $result
+                dict set grid $amplitude $result
+                incr count
+            }
+            lappend around $amplitude
+        }
+        set top $center
+        foreach amplitude $around {
+            if {[dict get $grid $amplitude pce_pct] > [dict get $grid $top pce_pct]} {
+                set top $amplitude
+            }
+        }
+        if {$top == $center} {
+            break
+        }
+        set center $top
+    }
+
+    # fit the best and its neighbours
+    set points [lmap amplitude $around {pce_point $amplitude [dict get $grid $amplitude]}]
+    if {[llength $around] < 3} {
+        set fit [list {*}[pce_point $center [dict get $grid $center]] edge]
+    } else {
+        set fit [parabola $points]
+    }
+    return [dict create fit $fit amplitude $center points $points runs $grid count $count]
 }
 
 # Interpolate linearly between two points
@@ -560,21 +664,38 @@ proc study::record {case purpose rload amplitude result message folder} {
 }
 
 # Sweep PCE into 100 kOhm and fit its peak
+# The sweep's own fit is kept beside the refined one for comparison.
 proc study::pce_task {case} {
     variable pce_amplitudes
+    variable refine_step
+    variable tries
     variable stop
+
+    # sweep the drives
+    set runs [dict create]
     set points {}
-    set unsettled {}
     foreach amplitude $pce_amplitudes {
         set result [run $case pce 100e3 $stop $amplitude]
-        lappend points [list [dict get $result pin_dbm] [dict get $result pce_pct]]
+        dict set runs $amplitude $result
+        lappend points [pce_point $amplitude $result]
+    }
+    lassign [parabola $points] coarse_pin coarse_pce coarse_flag
+
+    # refine around the best drive
+    set refined [refine [list study::run $case pce 100e3 $stop] $runs $refine_step $tries]
+    lassign [dict get $refined fit] pin pce flag
+    set unsettled {}
+    dict for {amplitude result} [dict get $refined runs] {
         if {[dict get $result unsettled]} {
-            lappend unsettled pce@$amplitude
+            lappend unsettled pce@[format %g $amplitude]
         }
     }
-    lassign [parabola $points] pin pce flag
-    store $case pce [dict create pin_dbm $pin pce_pct $pce flag $flag unsettled $unsettled runs [llength $pce_amplitudes]]
-    say [format "case %s: PCE peak %.2f%% at %.2f dBm %s" $case $pce $pin $flag]
+    store $case pce [dict create pin_dbm $pin pce_pct $pce flag $flag \
+        amplitude [dict get $refined amplitude] \
+        coarse_pin_dbm $coarse_pin coarse_pce_pct $coarse_pce coarse_flag $coarse_flag \
+        unsettled $unsettled runs [expr {[llength $pce_amplitudes] + [dict get $refined count]}]]
+    say [format "case %s: PCE peak %.2f%% at %.2f dBm %s(best drive %g V), sweep fit %.2f%% at %.2f dBm %s" \
+        $case $pce $pin [expr {$flag eq "" ? "" : "$flag "}] [dict get $refined amplitude] $coarse_pce $coarse_pin $coarse_flag]
 }
 
 # Find +5 dBm into one load and interpolate the stress figures
@@ -666,7 +787,7 @@ proc study::table {options cases command} {
     variable results
     variable stress_loads
     variable sensitivity
-    set header [list limiter width_um corner temp_c pce_peak_pct pce_peak_pin_dbm]
+    set header [list limiter width_um corner temp_c pce_peak_pct pce_peak_pin_dbm pce_peak_amplitude_v pce_coarse_pct pce_coarse_pin_dbm]
     foreach {tag rload start} $stress_loads {
         lappend header p5_${tag}_amplitude_v
         if {$tag eq "100k"} {
@@ -683,12 +804,16 @@ proc study::table {options cases command} {
     foreach case $cases {
         lassign $case limiter width corner temp
         set row [list $limiter $width $corner $temp \
-            [cell $results $case pce pce_pct %.2f] [cell $results $case pce pin_dbm %.2f]]
+            [cell $results $case pce pce_pct %.2f] [cell $results $case pce pin_dbm %.2f] \
+            [cell $results $case pce amplitude %g] \
+            [cell $results $case pce coarse_pce_pct %.2f] [cell $results $case pce coarse_pin_dbm %.2f]]
         set flags {}
         set errors {}
         set runs 0
-        if {[dict exists $results $case pce flag] && [dict get $results $case pce flag] ne ""} {
-            lappend flags pce_[dict get $results $case pce flag]
+        foreach {key prefix} {flag pce_ coarse_flag pce_coarse_} {
+            if {[dict exists $results $case pce $key] && [dict get $results $case pce $key] ne ""} {
+                lappend flags $prefix[dict get $results $case pce $key]
+            }
         }
         set parts [list pce]
         foreach {tag rload start} $stress_loads {

@@ -54,6 +54,20 @@ proc lustretile::gds::read {path} {
             8 - 9 - 10 - 11 - 12 - 45 {
                 set element [dict create kind $type width 0 angle 0 mirror 0]
             }
+            13 {
+                binary scan $body S layer
+                dict set element layer $layer
+            }
+            14 - 22 {
+                binary scan $body S datatype
+                dict set element datatype $datatype
+            }
+            25 {
+                dict set element text [string trimright $body "\0"]
+            }
+            27 {
+                dict set element magnification [real8 $body]
+            }
             18 {
                 dict set element sname [string trimright $body "\0"]
             }
@@ -109,6 +123,36 @@ proc lustretile::gds::place {x y mirror angle ox oy} {
     return [list [expr {$x + $ox}] [expr {$y + $oy}]]
 }
 
+# List the origins of a reference's placements
+# An array reference (kind 11) steps by its column and row vectors over
+# its count; with corners set, only its four corner placements are given,
+# which bound it.
+proc lustretile::gds::origins {element {corners 0}} {
+    set xy [dict get $element xy]
+    if {[dict get $element kind] != 11} {
+        return [list [lrange $xy 0 1]]
+    }
+    lassign [dict get $element colrow] columns rows
+    lassign $xy x0 y0 xc yc xr yr
+    foreach name {column row} count [list $columns $rows] {
+        set steps($name) {}
+        for {set i 0} {$i < $count} {incr i} {
+            if {!$corners || $i == 0 || $i == $count - 1} {
+                lappend steps($name) $i
+            }
+        }
+    }
+    set result {}
+    foreach column $steps(column) {
+        foreach row $steps(row) {
+            lappend result [list \
+                [expr {$x0 + ($xc - $x0) * $column / $columns + ($xr - $x0) * $row / $rows}] \
+                [expr {$y0 + ($yc - $y0) * $column / $columns + ($yr - $y0) * $row / $rows}]]
+        }
+    }
+    return $result
+}
+
 # Bounding box of a structure in database units
 proc lustretile::gds::extent {library name {depth 0}} {
     if {$depth > 64} {
@@ -142,18 +186,7 @@ proc lustretile::gds::extent {library name {depth 0}} {
                 lassign $child cx1 cy1 cx2 cy2
                 set mirror [dict get $element mirror]
                 set angle [dict get $element angle]
-                set origins [list [lrange $xy 0 1]]
-                if {$kind == 11} {
-                    lassign [dict get $element colrow] columns rows
-                    lassign $xy x0 y0 xc yc xr yr
-                    set origins [list [list $x0 $y0] \
-                        [list [expr {$x0 + ($xc - $x0) * ($columns - 1) / $columns}] \
-                              [expr {$y0 + ($yc - $y0) * ($columns - 1) / $columns}]] \
-                        [list [expr {$x0 + ($xr - $x0) * ($rows - 1) / $rows}] \
-                              [expr {$y0 + ($yr - $y0) * ($rows - 1) / $rows}]] \
-                        [list [expr {$x0 + ($xc - $x0) * ($columns - 1) / $columns + ($xr - $x0) * ($rows - 1) / $rows}] \
-                              [expr {$y0 + ($yc - $y0) * ($columns - 1) / $columns + ($yr - $y0) * ($rows - 1) / $rows}]]]
-                }
+                set origins [origins $element 1]
                 foreach origin $origins {
                     lassign $origin ox oy
                     foreach {x y} [list $cx1 $cy1 $cx2 $cy1 $cx1 $cy2 $cx2 $cy2] {

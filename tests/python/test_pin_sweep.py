@@ -77,8 +77,10 @@ def staircase(folder, pins_dbm, pces, shapes=None, spacing=SPACING):
                "bias_s1_g1": np.full(time.size, 0.3), "bias_s3_g2": np.full(time.size, 0.5)}
     folder.mkdir(parents=True, exist_ok=True)
     cases.write_raw(folder / "pin_sweep.raw", vectors, "synthetic staircase")
-    cases.write_steps(folder / "pin_sweep.steps", steps, RLOAD, FREQUENCY, CYCLES, spacing)
+    cases.write_steps(folder / "pin_sweep.steps", steps, RLOAD, FREQUENCY, CYCLES, spacing,
+                      probes=("bias_s1_g1", "bias_s3_g2"))
     cases.write_usage(folder / "pin_sweep.rusage")
+    cases.write_checks(folder / "pin_sweep.checks", steps)
     return folder
 
 
@@ -305,6 +307,7 @@ def test_pin_of_an_rc_pair_in_ngspice(tmp_path, capsys):
     print(result.stdout[-1000:])
     assert result.returncode == 0, result.stderr
     cases.write_steps(tmp_path / "pin_sweep.steps", [(amplitude, 0.0, 200e-9)], RLOAD, FREQUENCY, 100, 40e-9)
+    cases.write_checks(tmp_path / "pin_sweep.checks", [(amplitude, 0.0, 200e-9)])
 
     # Check the averaged PIN, then the whole script
     chosen, steps = sweep.read_steps(tmp_path / "pin_sweep.steps")
@@ -333,6 +336,13 @@ def edit_raw(old, new):
 def edit_steps(old, new):
     def edit(folder):
         path = folder / "pin_sweep.steps"
+        path.write_text(path.read_text().replace(old, new, 1))
+    return edit
+
+
+def edit_checks(old, new):
+    def edit(folder):
+        path = folder / "pin_sweep.checks"
         path.write_text(path.read_text().replace(old, new, 1))
     return edit
 
@@ -372,6 +382,12 @@ BAD = {
     "no steps file": (remove("pin_sweep.steps"), "no such file"),
     "no raw file": (remove("pin_sweep.raw"), "no such file"),
     "no usage file": (remove("pin_sweep.rusage"), "no such file"),
+    "no checks file": (remove("pin_sweep.checks"), "no such file"),
+    "empty checks file": (lambda folder: (folder / "pin_sweep.checks").write_text(""), "no check lines"),
+    "garbled check": (edit_checks("check", "chekc"), "pin_sweep.checks:1"),
+    "check verdict not 0 or 1": (edit_checks(" 1 0.25", " 3 0.25"), "settled must be 0 or 1"),
+    "error line from the deck": (edit_steps("step 2", "error the settle check gave no verdict\nstep 2"),
+                                 "unknown keyword error"),
     "no analysis time": (edit_usage("Total analysis", "Total matrix"), "0 lines"),
     "garbled analysis time": (edit_usage("= 12.5", "= soon"), "analysis time"),
     "truncated binary": (truncate, "binary block"),
@@ -379,11 +395,13 @@ BAD = {
     "complex flags": (edit_raw(b"Flags: real", b"Flags: complex"), "only real"),
     "non-number": (edit_steps("rload 100000.0", "rload lots"), "pin_sweep.steps:2"),
     "unknown keyword": (edit_steps("cycles", "temperature 27\ncycles"), "pin_sweep.steps:3"),
-    "step too short": (edit_steps("spacing 2e-08", "spacing 3e-08"), "pin_sweep.steps:5"),
-    "steps not contiguous": (edit_steps(" 6e-08 1.2e-07", " 7e-08 1.2e-07"), "pin_sweep.steps:6"),
+    "step too short": (edit_steps("spacing 2e-08", "spacing 3e-08"), "pin_sweep.steps:6"),
+    "steps not contiguous": (edit_steps(" 6e-08 1.2e-07", " 7e-08 1.2e-07"), "pin_sweep.steps:7"),
     "nan": (rewrite(poison), "vout is not finite"),
     "time stalls": (rewrite(stall), "time does not increase"),
-    "no bias": (rewrite(drop_biases), "no bias_"),
+    "no bias": (rewrite(drop_biases), "no vector bias_s1_g1 bias_s3_g2"),
+    "no probes line": (edit_steps("probes bias_s1_g1 bias_s3_g2\n", ""), "no probes line"),
+    "probe not a bias": (edit_steps("probes bias_s1_g1", "probes vout"), "pin_sweep.steps:5"),
 }
 
 
@@ -426,9 +444,10 @@ def test_happy_path_prints_every_figure(tmp_path):
     figures = {match.group(1): float(match.group(2))
                for match in map(FIGURE.match, result.stdout.splitlines()) if match}
     assert set(figures) == {"pce_peak_pct", "pin_peak_dbm", "pr1_db", "pr2_db", "pce_fft_diff_pct",
-                            "steps", "simulated_us", "cpu_s"}
+                            "steps", "checks", "simulated_us", "cpu_s"}
     assert figures["steps"] == 6
-    assert figures["cpu_s"] == 12.5
+    assert figures["checks"] == 6
+    assert figures["cpu_s"] == pytest.approx(12.5 + 6 * 0.25)
 
     # Edges at -17.5 and 3.75 dBm for 20 %, and -11.667 and -1.667 dBm for 40 %
     assert figures["pce_peak_pct"] == pytest.approx(50, abs=0.02)
@@ -438,3 +457,97 @@ def test_happy_path_prints_every_figure(tmp_path):
     assert figures["pce_fft_diff_pct"] < 0.5
     for line in result.stdout.splitlines():
         assert FIGURE.match(line) or line.startswith(("note:", "step ")), line
+
+
+# Settle checks during the run
+
+def first_steps(folder, count, text=None):
+    # Keep the settings and the first steps, as the deck has written them so far
+    path = folder / "pin_sweep.steps"
+    lines = (text or path.read_text()).splitlines()
+    kept = [line for line in lines if not line.startswith("step ")]
+    kept += [line for line in lines if line.startswith("step ")][:count]
+    path.write_text("\n".join(kept) + "\n")
+    return [line.split() for line in lines if line.startswith("step ")]
+
+
+def test_check_gives_the_post_scripts_verdict_and_pce(tmp_path, capsys):
+    ramp = {2: lambda local: 2e5 * local}
+    folder = staircase(tmp_path, [-20, -15, -10], [20, 30, 25], ramp)
+    whole = (folder / "pin_sweep.steps").read_text()
+    steps = first_steps(folder, 0, whole)
+    (folder / "pin_sweep.checks").unlink()
+    chosen, _ = sweep.read_steps(folder / "pin_sweep.steps", need_steps=False)
+    vectors = sweep.read_raw(folder / "pin_sweep.raw")
+    for count, (_, _, _, start, end) in enumerate(steps):
+        first_steps(folder, count, whole)
+        assert sweep.main(["--check", start, end, str(folder)]) == 0
+        text = (folder / "pin_sweep.verdict").read_text()
+        values = [float(line.split()[-1]) for line in text.split("Values:\n")[1].splitlines()]
+        step = {"index": count + 1, "start": float(start), "end": float(end)}
+        expected = sweep.step_figures(vectors, step, chosen)["pce_pct"]
+        assert values[0] == count + 1
+        assert values[1] == (0 if count == 1 else 1)
+        assert values[2] == pytest.approx(expected, rel=1e-9)
+        if count != 1:
+            assert values[2] == pytest.approx([20, 30, 25][count], abs=0.5)
+    lines = (folder / "pin_sweep.checks").read_text().splitlines()
+    assert [line.split()[3] for line in lines] == ["1", "0", "1"]
+    assert all(float(line.split()[4]) > 0 for line in lines)
+
+
+def test_ngspice_reads_the_verdict(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = staircase(tmp_path, [-20, -15], [20, 30])
+    _, _, _, start, end = first_steps(folder, 1)[1]
+    assert sweep.main(["--check", start, end, str(folder)]) == 0
+    (folder / "read.sp").write_text(
+        "* read the verdict\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nset home = $curplot\n"
+        "set verdict = 2\nload pin_sweep.verdict\nset verdict = $&verdict_settled\n"
+        "set judged = $&verdict_pce\nsetplot $home\nlet settled = $verdict\nlet pce = $judged\n"
+        "echo \"read $&settled $&pce\"\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "read.sp"], capture_output=True, text=True, cwd=folder, timeout=60)
+    found = re.findall(r"^read (\S+) (\S+)$", result.stdout, re.MULTILINE)
+    assert found, result.stdout + result.stderr
+    assert float(found[0][0]) == 1
+    assert float(found[0][1]) == pytest.approx(30, abs=0.5)
+
+
+def drop_one_bias(folder):
+    vectors = sweep.read_raw(folder / "pin_sweep.raw")
+    del vectors["bias_s3_g2"]
+    cases.write_raw(folder / "pin_sweep.raw", vectors, "one probe short")
+
+
+CHECK_BAD = {
+    "a probe missing": (drop_one_bias, "no vector bias_s3_g2"),
+    "no raw file": (lambda folder: (folder / "pin_sweep.raw").unlink(), "cannot read"),
+    "garbled raw file": (truncate, "binary block"),
+    "start not at the last step's end": (lambda folder: None, "not where step 1 ends"),
+    "too short for its windows": (lambda folder: None, "too short"),
+    "past the run": (lambda folder: None, "after the run"),
+}
+
+
+@pytest.mark.parametrize("fault", list(CHECK_BAD))
+def test_check_bad_input_writes_no_verdict(tmp_path, capsys, fault):
+    folder = staircase(tmp_path, [-20, -15], [20, 30])
+    _, _, _, start, end = first_steps(folder, 1)[1]
+    (folder / "pin_sweep.verdict").write_text("an old verdict")
+    edit, says = CHECK_BAD[fault]
+    edit(folder)
+    if fault == "start not at the last step's end":
+        start = repr(float(start) + 1e-9)
+    if fault == "too short for its windows":
+        end = repr(float(start) + 2 * SPACING)
+    if fault == "past the run":
+        end = repr(float(end) + 1e-9)
+    assert sweep.main(["--check", start, end, str(folder)]) == sweep.EXIT_INPUT
+    assert says in capsys.readouterr().err
+    assert not (folder / "pin_sweep.verdict").exists()
+
+
+def test_check_needs_a_start_and_an_end(capsys):
+    assert sweep.main(["--check", "0"]) == sweep.EXIT_INPUT
+    assert sweep.main(["--check", "0", "soon"]) == sweep.EXIT_INPUT
+    assert "not a number" in capsys.readouterr().err

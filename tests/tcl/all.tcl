@@ -264,6 +264,157 @@ foreach entry [lustretile::catalog $sizes] {
     } -result match
 }
 
+# Port pins over their metal
+source [file join [pwd] checks portcheck.tcl]
+source [file join [pwd] tests cases ports gds.tcl]
+
+# The tiles whose pins mark one end of a longer wire are listed misses
+# (signoff/pending, lustretile:miss:port_cover): their test prints each
+# fault and fails only when the cell stops missing, so that the list is
+# brought up to date.
+set cover_misses {stage rect3 base3}
+
+foreach entry [lustretile::catalog $sizes] {
+    set name [dict get $entry name]
+    test ports-cover-$name "every port pin of $name reaches the edges of the metal it names" -body {
+        lassign [attempt cover {lustretile::build $entry}] failed record
+        if {$failed} {
+            error "build failed: $record"
+        }
+        set faults [portcheck::cover [dict get $record gds] $name [dict get $record ports]]
+        if {$name ni $::cover_misses} {
+            return $faults
+        }
+        foreach fault $faults {
+            puts "listed miss: $fault"
+        }
+        expr {[llength $faults] ? "" : "$name no longer misses: take it off the list"}
+    } -result {}
+}
+
+# Draw a cell of metal2 rectangles with one port X over a box, all in um
+proc plate {name rects box} {
+    lustretile::begin $name
+    foreach rect $rects {
+        lustretile::rect m2 {*}$rect
+    }
+    lustretile::pin X m2 {*}$box
+    return [lustretile::finish $name {X}]
+}
+
+# Check a drawn cell against the ports given
+proc drawn {name rects box {ports X}} {
+    lassign [attempt cover-cases [list plate $name $rects $box]] failed record
+    if {$failed} {
+        error "build failed: $record"
+    }
+    return [portcheck::cover [dict get $record gds] $name $ports]
+}
+
+test ports-cover-exact {a pin over the whole of its plate passes} -body {
+    drawn cover_exact {{0 0 2 1}} {0 0 2 1}
+} -result {}
+
+test ports-cover-short {a pin one grid step short of its plate's east edge fails} -body {
+    drawn cover_short {{0 0 2 1}} {0 0 1.995 1}
+} -result {{cover_short port X: pin (0.000 0.000 1.995 1.000) um stops short of the east edge of its met2 shape (0.000 0.000 2.000 1.000) um}}
+
+test ports-cover-arm {a pin across one whole arm of a bent plate passes} -body {
+    drawn cover_arm {{0 0 2 0.5} {0 0 0.5 2}} {0 0 2 0.5}
+} -result {}
+
+test ports-cover-inner {a pin inside its plate fails on every side} -body {
+    drawn cover_inner {{0 0 2 2}} {0.5 0.5 1.5 1.5}
+} -result {{cover_inner port X: pin (0.500 0.500 1.500 1.500) um stops short of the west, south, east, north edges of its met2 shape (0.000 0.000 2.000 2.000) um}}
+
+test ports-cover-noport {a port with no pin fails} -body {
+    drawn cover_noport {{0 0 2 1}} {0 0 2 1} {X Y}
+} -result {{cover_noport port Y: no pin in the top cell}}
+
+# Written GDS files
+# Check a GDS file of shapes in nanometres against the ports given
+proc written {name shapes {ports X}} {
+    set path [portcases::write [file join $::work $name.gds] $name $shapes]
+    return [portcheck::cover $path $name $ports]
+}
+
+test ports-cover-off {a pin that reaches past its metal fails} -body {
+    written cover_off {{box 68 20 0 0 1000 500} {text 68 5 600 250 X} {box 68 16 0 0 1200 500}}
+} -result {{cover_off port X: pin (0.000 0.000 1.200 0.500) um is not wholly on its met1 shape (0.000 0.000 1.000 0.500) um}}
+
+test ports-cover-bare {a pin on no metal fails} -body {
+    written cover_bare {{box 68 20 0 0 1000 500} {text 69 5 500 250 X} {box 69 16 0 0 1000 500}}
+} -result {{cover_bare port X: pin (0.000 0.000 1.000 0.500) um sits on no met2}}
+
+test ports-cover-strip {a bottom plate pin over the metal3 strip beside the capm passes} -body {
+    written cover_strip {{box 70 20 -140 -405 5140 5140} {box 89 44 0 0 5000 5000}
+        {text 70 5 2500 -200 X} {box 70 16 -140 -405 5140 0}}
+} -result {}
+
+test ports-cover-capm {a bottom plate pin over the metal3 under the capm fails} -body {
+    written cover_capm {{box 70 20 -140 -405 5140 5140} {box 89 44 0 0 5000 5000}
+        {text 70 5 2500 2500 X} {box 70 16 -140 -405 5140 5140}}
+} -result {{cover_capm port X: pin (-0.140 -0.405 5.140 5.140) um is not wholly on its met3 shape outside the capm (-0.140 -0.405 5.140 5.140) um}}
+
+test ports-cover-unnamed {a pin with no port label fails} -body {
+    written cover_unnamed {{box 68 20 0 0 1000 500} {text 68 5 500 250 X} {box 68 16 0 0 1000 500}
+        {box 68 20 2000 0 3000 500} {box 68 16 2000 0 3000 500}}
+} -result {{cover_unnamed pin on met1 at (2.000 0.000 3.000 0.500) um carries no port label}}
+
+test ports-cover-outline {a metal outline that is not a rectangle is an error} -body {
+    written cover_outline {{outline 68 20 0 0 2000 0 2000 500 500 500 500 2000 0 2000 0 0}
+        {text 68 5 1000 250 X} {box 68 16 0 0 2000 500}}
+} -returnCodes error -result {portcheck: boundary of 7 points in cover_outline on 68/20 is not a rectangle}
+
+test ports-cover-missing {a missing GDS is an error} -body {
+    portcheck::cover [file join $work none.gds] none {X}
+} -returnCodes error -match glob -result {gds: no such file:*}
+
+test ports-cover-garbled {a garbled GDS is an error} -body {
+    set path [file join $work cover_garbled.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel [binary format cu* {0 2 0 0 7 7 7}]
+    close $channel
+    portcheck::cover $path cover_garbled {X}
+} -returnCodes error -match glob -result {gds: garbled record*}
+
+test ports-cover-nocell {a GDS without the cell is an error} -body {
+    set path [portcases::write [file join $work cover_other.gds] other {{box 68 20 0 0 1000 500}}]
+    portcheck::cover $path cover_nocell {X}
+} -returnCodes error -match glob -result {portcheck: no structure cover_nocell in *}
+
+# Planted shrunk label
+# The MiM cell is built from a patched copy of the library in a Magic
+# process of its own, so the patch never reaches this process's cells.
+proc patched {folder patch cell} {
+    set copy [file join $::work $folder]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join [pwd] lib] $copy
+    if {$patch ne ""} {
+        exec patch -p1 --quiet -d $copy < [file join [pwd] tests cases ports $patch]
+    }
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set log [file join $::work $folder.log]
+    if {[catch {exec timeout 300 magic -dnull -noconsole -rcfile $rcfile tests/cases/ports/build.tcl \
+            [file join $copy lib] [file join $copy out] $cell < /dev/null >& $log}]} {
+        error "build of $cell in $folder failed, see $log"
+    }
+    set built [lsearch -inline [split [bytes $log] \n] "built $cell from *"]
+    if {$built ne "built $cell from [file join $copy lib lustretile]"} {
+        error "$cell in $folder was not built from the copy: '$built'"
+    }
+    return [portcheck::cover [file join $copy out gds $cell.gds] $cell {T B}]
+}
+
+test ports-cover-unpatched {the MiM cell built from a plain copy passes} -body {
+    patched cover_plain "" mim_unit
+} -result {}
+
+test ports-cover-shrunk {the MiM cell with its top plate pulled in fails on T} -body {
+    patched cover_shrunk shrunk_label.patch mim_unit
+} -result {{mim_unit port T: pin (0.005 0.000 0.080 5.000) um stops short of the east edge of its met4 shape (0.005 0.000 5.000 5.000) um}}
+
 test netlist-kind {an unknown cell kind has no schematic} -body {
     lustretile::netlist::cell {name x kind nokit params {}}
 } -returnCodes error -result {netlist: unknown cell kind 'nokit'}

@@ -34,8 +34,8 @@ proc magic {script args} {
 }
 
 # Run the check and return its status, failure lines and last line
-proc ringcheck {path cell} {
-    lassign [magic $::check $path $cell] status output
+proc ringcheck {path cell args} {
+    lassign [magic $::check $path $cell {*}$args] status output
     set lines [lsearch -all -inline [split $output \n] "ringcheck: *"]
     set failures [lsearch -all -inline [lrange $lines 0 end-1] "ringcheck: FAIL *"]
     return [list $status $failures [lindex $lines end]]
@@ -186,6 +186,37 @@ test limiter {only the limiter's missing outer ring fails} -body {
 } -match glob -result {1 {{ringcheck: FAIL pocket at (*, *) um of limiter: not inside a closed p+ ring on VSS}} {ringcheck: FAIL limiter, 1 failures}}
 
 # Inputs the check cannot decide on
+# Leaf cells, whose VSS ring the tile draws
+test leaf-limiter {a leaf limiter without its outer ring passes} -body {
+    ringcheck [layout limiter] limiter leaf
+} -result {0 {} {ringcheck: PASS limiter, 0 switches, 1 pockets}}
+
+test leaf-no-outer {a leaf pocket without an outer ring passes} -body {
+    ringcheck [layout no_outer] no_outer leaf
+} -result {0 {} {ringcheck: PASS no_outer, 5 switches, 1 pockets}}
+
+test leaf-no-dnwell {a leaf NMOS with no deep n-well still fails} -body {
+    ringcheck [layout no_dnwell] no_dnwell leaf
+} -match glob -result {1 {{ringcheck: FAIL NMOS nfet_05v0_nvt in no_dnwell_pair_0/nsw_w2_l0p9_nf2_0 (cell nsw_w2_l0p9_nf2) at (*, *) um of no_dnwell: not over deep n-well} {ringcheck: FAIL NMOS nfet_05v0_nvt in no_dnwell_pair_0/nsw_w2_l0p9_nf2_0 (cell nsw_w2_l0p9_nf2) at (*, *) um of no_dnwell: not over deep n-well}} {ringcheck: FAIL no_dnwell, 2 failures}}
+
+test leaf-hole {a leaf pocket with a hole in its deep n-well still fails} -body {
+    lindex [ringcheck [layout dnwell_hole] dnwell_hole leaf] 2
+} -result {ringcheck: FAIL dnwell_hole, 2 failures}
+
+test leaf-word {a third word other than leaf fails} -body {
+    ringcheck [layout clean] clean odd
+} -match glob -result {1 {{ringcheck: FAIL cannot check: usage: * LAYOUT.gds CELL \[leaf\]}} {ringcheck: FAIL (none), 1 failures}}
+
+foreach cell {nsw_pocket limiter} {
+    test built-leaf-$cell "the built $cell passes as a leaf cell" -body {
+        set path [file normalize build/gds/$cell.gds]
+        if {![file exists $path]} {
+            error "no $path: the cells are not built yet (make cells)"
+        }
+        lindex [ringcheck $path $cell leaf] 2
+    } -match glob -result "ringcheck: PASS $cell, * switches, 1 pockets"
+}
+
 test no-transistor {a layout with no transistor fails} -body {
     ringcheck [layout bare_ring] bare_ring
 } -result {1 {{ringcheck: FAIL cannot check: bare_ring has no transistor to check}} {ringcheck: FAIL bare_ring, 1 failures}}

@@ -34,9 +34,11 @@ def write_raw(path, vectors, title, flags="real"):
     Path(path).write_bytes(("\n".join(lines) + "\n").encode("ascii") + table.astype("<f8").tobytes())
 
 
-def write_steps(path, steps, rload, frequency=FREQUENCY, cycles=CYCLES, spacing=SPACING, comment=None):
+def write_steps(path, steps, rload, frequency=FREQUENCY, cycles=CYCLES, spacing=SPACING, comment=None,
+                probes=("bias_s1_g1",)):
     lines = [f"# {comment}"] if comment else []
-    lines += [f"frequency {frequency!r}", f"rload {rload!r}", f"cycles {cycles}", f"spacing {spacing!r}"]
+    lines += [f"frequency {frequency!r}", f"rload {rload!r}", f"cycles {cycles}", f"spacing {spacing!r}",
+              "probes " + " ".join(probes)]
     for index, (amplitude, start, end) in enumerate(steps, start=1):
         lines.append(f"step {index} {amplitude!r} {start!r} {end!r}")
     Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")
@@ -45,6 +47,12 @@ def write_steps(path, steps, rload, frequency=FREQUENCY, cycles=CYCLES, spacing=
 def write_usage(path, seconds=12.5):
     Path(path).write_text(f"Total elapsed time (seconds) = {seconds + 0.5} \n"
                           f"Total analysis time (seconds) = {seconds}\n", encoding="ascii")
+
+
+def write_checks(path, steps, seconds=0.25):
+    # One settled check at the end of each step, as the deck writes them
+    lines = [f"check {start!r} {end!r} 1 {seconds}" for _, start, end in steps]
+    Path(path).write_text("\n".join(lines) + "\n", encoding="ascii")
 
 
 def inputs(time):
@@ -100,6 +108,7 @@ def write_case(folder, name, rload, time, vout, about):
     write_raw(folder / "pin_sweep.raw", vectors, title)
     write_steps(folder / "pin_sweep.steps", [(AMPLITUDE, 0.0, STEP)], rload, comment=f"written by {COMMAND}")
     write_usage(folder / "pin_sweep.rusage")
+    write_checks(folder / "pin_sweep.checks", [(AMPLITUDE, 0.0, STEP)])
     print(f"case {name}: wrote {folder}, {(folder / 'pin_sweep.raw').stat().st_size} bytes of raw data")
 
 

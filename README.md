@@ -9,7 +9,7 @@ lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, se
 | `make` | sizes the stage into `build/sizing/rect3.tcl` (about 7 minutes), builds every leaf and tiled cell (GDS in `build/gds`) and its schematic (`build/spice`), prints each cell's area, and writes the schematics of `rect3` and `base3` |
 | `make cells` | builds the cells alone, `rect3` and `base3` among them, in about 3 seconds, and lists every cell and every part of a tile with its area in `build/cells.tsv` |
 | `make chain STAGES=6` | draws a DFB chain of two to six stages from the same size dict into `build/chain6/gds/rect6.gds` |
-| `make ringcheck` | runs the ring check on the stage, `rect3` and `base3` (section Ring check) |
+| `make ringcheck` | runs the ring check on the stage, `rect3` and `base3`, and on `nsw_pocket` and `limiter` as leaf cells (section Ring check) |
 | `make design` | copies the generated size dict into `design/rect3.tcl`, the committed copy that the cells and netlists read |
 | `make views` | copies the schematics of `rect3` and `base3` into `views/`, where they are committed |
 | `make test` | builds, runs the ring check, the Tcl tests in Magic and in `tclsh` and the Python tests, then runs `signoff run signoff/rect3.toml` and prints the open items |
@@ -26,7 +26,9 @@ lustretile is a Magic Tcl library of hand-drawn leaf cells for a multi-stage, se
 
 ## Tools
 
-You need Magic 8.3 with the sky130A tech files under `$PDK_ROOT`, netgen, ngspice, KLayout's Python module in `$PYTHON_EXE`, `tclsh` 8.6 with tcltest, and Python 3 with pytest and numpy. `.ci/run` installs make, Tcl, pytest and numpy. The EDA tools and the process kit must already be on the machine.
+You need Magic 8.3 with the sky130A tech files under `$PDK_ROOT`, netgen, ngspice, KLayout's Python module in `$PYTHON_EXE`, `tclsh` 8.6 with tcltest, and Debian's Python 3 (`/usr/bin/python3`) with pytest and numpy. `.ci/run` installs the Debian packages `make`, `tcl`, `patch`, `python3`, `python3-pytest` and `python3-numpy` with `apt-get`, and the Makefile, the bench's post script and its settle check run `/usr/bin/python3`, so another Python that comes first on PATH does not matter. The EDA tools and the process kit must already be on the machine.
+
+The Makefile runs every Magic script through `scripts/batch.tcl`, because Magic prints the error of a script given on its command line and exits 0. The batch script sources the script, exits 1 on any Tcl error and prints it with its trace, and the recipe shows the last lines of the log, so `make` stops where the error happened.
 
 Sign-off is the command `signoff`, installed on the machine (`signoff help`). The project configures it in `signoff/rect3.toml`, which includes the locked limits in `signoff/rect3.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of unmet rows and of the parts of the requirements that are not built yet.
 
@@ -124,9 +126,19 @@ Extraction and LVS see neither a guard ring nor a deep n-well, so `checks/ringch
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/ringcheck.tcl LAYOUT.gds CELL
 ```
 
-`make ringcheck` runs it on the stage, `rect3` and `base3`, which hold four pockets each (three stages and the limiter).
+`make ringcheck` runs it on the stage, `rect3` and `base3`, which hold four pockets each (three stages and the limiter), and on the leaf cells with a deep n-well, `nsw_pocket` and `limiter`, with a third word `leaf`:
 
-It confirms that every switch lies inside a closed tap ring of its own type in its own well (p+ in the isolated p-well for an NMOS, n+ over the n-well for a PMOS), that every NMOS lies over a deep n-well inside a closed n-well ring, and that every deep n-well lies inside a closed p+ ring in the substrate on the net labelled VSS in the top cell. A ring counts as closed only where its tap diffusion is, so a gap of one 0.005 um step fails. The check prints each failure with the device, its instance and its position in um, and its last line is `ringcheck: PASS` or `ringcheck: FAIL`. It exits 1 on any failure, and also when it cannot read the layout or finds no transistor. A switch is any transistor inside a cell whose name begins with `nsw_`, `psw_` or `dfb_`, so a layout whose fingers were flattened or renamed has no switches to check. Only a label in the top cell names the VSS net.
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/ringcheck.tcl build/gds/limiter.gds limiter leaf
+```
+
+A leaf cell is held to every rule but the p+ ring on VSS round its pockets, which the tile that places it draws, and the check says so in a line of its own.
+
+It confirms that every switch lies inside a closed tap ring of its own type in its own well (p+ in the isolated p-well for an NMOS, n+ over the n-well for a PMOS), that every NMOS lies over a deep n-well inside a closed n-well ring, and that every deep n-well lies inside a closed p+ ring in the substrate on the net labelled VSS in the top cell. A ring counts as closed only where its tap diffusion is, so a gap of one 0.005 um step fails. The check prints each failure with the device, its instance and its position in um, and its last line is `ringcheck: PASS` or `ringcheck: FAIL`. It exits 1 on any failure, and also when it cannot read the layout or finds no transistor. A switch is any transistor inside a cell whose name begins with `nsw_`, `psw_` or `dfb_`, so a layout whose fingers were flattened or renamed has no switches to check. Only a label in the top cell names the VSS net. An NMOS outside a deep n-well fails with its device and position, and the `dnwell_removed` fault, which erases the limiter's deep n-well, must make `make ringcheck` print "not over deep n-well", because DRC and LVS both pass without it.
+
+## Port check
+
+A LEF pin written from the labels (Magic's `lef write -pinonly`) is the label's rectangle, so a label that Magic shrank to a sliver gives a pin that a router can hardly reach. `checks/portcheck.tcl` reads a cell's GDS, flattens it, and requires every pin to lie wholly on the metal it names and to reach that metal's edge on all four sides: a pin that can grow by one grid step and stay on its metal has been shrunk. Metal3 under a MiM capacitor is left out of the metal, because the rules keep via2 and via3 clear of it. A port with no pin, a pin with no port label, and a file that cannot be read fail. The Magic tests run it on every cell of the catalog. The pins of `stage`, `rect3` and `base3` mark one end of longer wires and fail it, and they stand as a listed miss (`lustretile:miss:port_cover`); their tests print each fault and fail only once the cell passes, so that the list is brought up to date.
 
 ## Sizes
 
@@ -160,7 +172,9 @@ Every deck drives RFP and RFN with ideal sine sources in antiphase against VSS a
 
 `pin_sweep` loads VOUT with 100 kOhm and steps the amplitude down a ladder of 3.0, 2.4, 1.8, 1.3, 1.0, 0.8, 0.65, 0.55, 0.48, 0.42 and 0.37 V a pin in one transient. Each step adds one more source in series on each pin, started on a whole cycle, so the sine stays in phase from step to step. The sweep goes down because a step from rest at a low amplitude takes many microseconds for the gate biases to charge. It ends with the first step under 20% PCE that follows one over 20%, so that both edges of PR #1 lie inside it.
 
-A step runs in chunks until its settle test passes. The first check comes 1.12 us after the step starts, and each chunk adds 0.2 us, up to 40 chunks. The test reads three windows of 100 cycles whose starts lie 0.5 us apart, at the end of the step, on VOUT and on the six gate biases hi(k) - g1(k) and hi(k) - g2(k). From the window means it takes the drifts d1 and d2 and their ratio, and sums the rest of the geometric series. A step is settled when that change still to come is under 0.2% of VOUT and under 5 mV on every bias. The control block uses the test only to decide when a step ends, and `benches/pin_sweep.py` judges every step again and fails the run on any step that has not settled.
+A step runs in chunks until its settle test passes. The first check comes 1.12 us after the step starts, and each chunk adds 0.2 us, up to 40 chunks. After every chunk the control block writes the waveforms so far and runs `benches/pin_sweep.py --check START END`, which applies the post script's own settle test and PCE to the step and writes its verdict as a one-point ngspice raw file that the control block loads. So the deck and the post script cannot disagree on where a step settles. An earlier deck carried its own copy of the rule on ngspice's `meas`, which does not interpolate at a window's edges, and at ff 27 C it ran the step at 0.55 V to the cap of 40 chunks, where the post script finds the step settled from chunk 19. The cap ended the sweep at 20.1%, above 20%, so PR #1's lower edge was not crossed and the row failed for want of its figure. A check that writes no verdict ends the sweep with an `error` line in `pin_sweep.steps`, which the post script refuses. Each check's CPU time goes to `pin_sweep.checks`, and `cpu_s` counts it with ngspice's analysis time.
+
+Where the top step's PCE is within a point of 20%, the sweep takes one step at 3.75 V a pin next and then goes on down the ladder, so that the upper edge of PR #1 is crossed inside the sweep. The extracted runs read 15.5% at the top step at ff 27 C and 17.1% at ss -40 C, so the extra step guards against a corner or a change that lifts the top step's PCE, and costs nothing where it is not taken. The test reads three windows of 100 cycles whose starts lie 0.5 us apart, at the end of the step, on VOUT and on the six gate biases hi(k) - g1(k) and hi(k) - g2(k). From the window means it takes the drifts d1 and d2 and their ratio, and sums the rest of the geometric series. A step is settled when that change still to come is under 0.2% of VOUT and under 5 mV on every bias. The post script judges every step again at the end of the run and fails the run on any step that has not settled.
 
 The post script is stricter than the geometric rule alone in three ways. A drift that grows or turns back fails the step. A change still to come is also estimated from the slope inside the last window times the time constant that the ratio gives, and the larger estimate counts. Drifts under a hundredth of the tolerance count as solver noise. The rule alone accepted an overshoot whose windows straddle its peak, the second case of the design review's finding 2, and the slope check refuses it.
 
@@ -171,7 +185,7 @@ The post script is stricter than the geometric rule alone in three ways. A drift
 | `pr1_db` | PIN range with PCE over 20%, both edges interpolated linearly in PCE against PIN in dBm; 0 when no step is over 20% |
 | `pr2_db` | the same over 0.8 times `pce_peak_pct` |
 | `pce_fft_diff_pct` | the difference between PCE from the averaged v times i and from an FFT of the same voltage and current, in percent of PCE, at the peak step |
-| `steps`, `simulated_us`, `cpu_s` | the cost of the run, the last from ngspice's analysis time |
+| `steps`, `checks`, `simulated_us`, `cpu_s` | the cost of the run: steps, settle checks, simulated time, and ngspice's analysis time with the checks' CPU time |
 
 Where an edge is not crossed inside the sweep, `pr1_db` is not printed. The script prints `pr1_db_lower_bound` with a note instead, and the row fails for want of its figure. The peak is the best sampled step and never a fit. A parabola through it and its neighbours is printed as a note only, because the design review found that a fit across steps 0.2 V apart reads the peak high.
 
@@ -179,12 +193,12 @@ At all fifteen corners on the extracted `rect3` (`signoff run signoff/rect3.toml
 
 | Figure | Worst | Corner | Range over the corners | Limit |
 |---|---|---|---|---|
-| `pce_peak_pct` | 34.82% | sf 125 C | 34.82 to 41.84% | at least 30% |
-| `pr1_db` | 16.49 dB | sf -40 C | 16.49 to 21.05 dB | at least 10 dB |
+| `pce_peak_pct` | 34.77% | sf 125 C | 34.77 to 41.76% | at least 30% |
+| `pr1_db` | 16.47 dB | sf -40 C | 16.47 to 21.02 dB | at least 10 dB |
 | `pr2_db` | 10.70 dB | sf -40 C | 10.70 to 12.82 dB | at least 6 dB (stretch) |
 | `pce_fft_diff_pct` | 0.2141% | fs 27 C | 0.2135 to 0.2141% | at most 2% |
 
-At tt and 27 C the peak is 38.33% at -7.42 dBm, and PCE stays over 20% from -14.32 to +4.73 dBm. The schematic gives 44.87% and 22.68 dB there, so extraction costs about 6.5 points of peak PCE. The stretch row of a 50% peak is not met at any corner.
+At tt and 27 C the peak is 38.26% at -7.41 dBm, and PCE stays over 20% from -14.30 to +4.72 dBm. The schematic gives 44.87% and 22.68 dB there (`signoff sim signoff/rect3.toml pin_sweep --corner tt_27 --schematic`), so extraction costs about 6.6 points of peak PCE. The stretch row of a 50% peak is not met at any corner. The run's cost at each corner is in the Simulation budget page.
 
 The FFT check resamples the last window of the peak step at 128 points a cycle with linear interpolation and sums the cross-spectrum of voltage and current over the carrier's harmonics. Linear interpolation of 20 ps points lowers each waveform's fundamental by about (omega h)^2 / 12, so the FFT reads PIN about 0.21% low at 900 MHz, against the limit of 2%.
 
@@ -210,6 +224,8 @@ The cells with transistors, the pair, the stage, `rect3` and `base3` among them,
 
 ## Tests
 
-The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The Magic tests also refuse a chain of 0, 1, 2.5, 7 or `three` stages, a chain with no stage count, a baseline given bias parts, a hold capacitor of no units, a limiter chain one diode too long and a missing load capacitor, and draw a two-stage chain. `checks/implants.py` requires every poly resistor body inside URPM and every native gate inside HVNTM through the hierarchy, and a test runs it on every cell in `build/cells.tsv`, because Magic has written GDS without them (review row L2). Another test measures `rect3` and `base3` with KLayout and compares them with the area that `chain` reports. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stages' VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring. `vout_short` (VOUT's riser joined to hi2's), `mim_tenth` (stage 2's coupling arrays drawn with one unit of ten) and `bias_open` (MP1's gate cut from its bias diode) must each fail the LVS of `rect3`. The `spec:pr1` entry of `bias_open` reruns the PIN sweep on the patched layout, and the `spec:sensitivity` entry of `mim_tenth` comes with the sensitivity bench.
+The Tcl tests run in Magic (`tests/tcl/all.tcl`) and in `tclsh` (`tests/tcl/*.test`), and each file ends with a line `N passed, N failed`. The Magic tests check that bad parameters are refused without a file (a tile's part sizes among them, each just past its rule), that two builds in fresh Magic processes give the same GDS bytes for every cell, and that every cell's ports match its schematic, the limiter's, the pair's and the stage's among them. A second build in the same process is not compared, because it reuses what the first left in memory. `tests/tcl/ringcheck.test` runs the ring check on the stage, on a copy of it with a gap of one grid step cut across its VSS ring, on a stage file cut off halfway, and on small layouts drawn by `tests/cases/ringcheck/layouts.tcl` that each break one rule (a gap in a p+, n+ or n-well ring, a hole in the deep n-well, no deep n-well, a VSS ring on another net or unlabelled, rings that touch only at a corner). The `tclsh` tests hold the link budget to the review's worked cases, check that the generated chains of two and six stages hold only kit devices with every capacitor on its planned nets, that no transistor of `rect3` or `base3` puts a junction to the substrate on RFP or RFN, and run the smoke script against a fixture whose elements set its input power and peak voltages (1 mW and a PCE of 1% at 1 V a pin), then briefly on `rect3`. The sizing tests refuse inputs just past their ranges, pick the least loss with the losses in both orders, check the ripple rule against a hand calculation and the model's power balance, and compare the generated size dict with `design/rect3.tcl` byte for byte. The second-opinion tests hold the comparison bands to cases just inside and just past them, and the width-study, limiter-study and bleed tests check their option refusals, peak fit, search and settle rule with stand-in runs. The limiter study's power probes are held to a fixture whose resistors take 201.125 uW at 1 V a pin. `checks/gds_area.py` measures each GDS with KLayout, and a test compares it with the area that the procedures report for every cell in `build/cells.tsv`, the tiles and their parts among them. Another test simulates the bleed's schematic in ngspice at tt and holds it within 1% of the value in the size dict. The Magic tests also refuse a chain of 0, 1, 2.5, 7 or `three` stages, a chain with no stage count, a baseline given bias parts, a hold capacitor of no units, a limiter chain one diode too long and a missing load capacitor, and draw a two-stage chain. `checks/implants.py` requires every poly resistor body inside URPM and every native gate inside HVNTM through the hierarchy, and a test runs it on every cell in `build/cells.tsv`, because Magic has written GDS without them (review row L2). Another test measures `rect3` and `base3` with KLayout and compares them with the area that `chain` reports. The planted faults are patches under `tests/faults`, which `signoff` applies to a copy of the project. `poly_spacing` must fail DRC, and `ring_removed`, which leaves the stages' VSS ring out, must fail `make ringcheck`, because DRC and LVS both pass without the ring. `vout_short` (VOUT's riser joined to hi2's), `mim_tenth` (stage 2's coupling arrays drawn with one unit of ten) and `bias_open` (MP1's gate cut from its bias diode) must each fail the LVS of `rect3`. The `spec:pr1` entry of `bias_open` reruns the PIN sweep on the patched layout, and the `spec:sensitivity` entry of `mim_tenth` comes with the sensitivity bench. `dnwell_removed` (the limiter's deep n-well erased) must fail `make ringcheck`.
+
+`tests/python/test_build_failure.py` copies the library, the scripts and the Makefile into a temporary folder, applies a planted error from `tests/cases/magic_build` (the pocket's n+ tap call left out, so that the build stops on an unset variable after the first cells, or an unclosed bracket at the end of a library file), and requires `make cells` and `make chain` to exit non-zero and print the error; a plain copy must build. `tests/tcl/ringcheck.test` also runs the leaf mode on drawn cases and on the built `nsw_pocket` and `limiter`. The Magic tests run the port check on every cell, on small drawn and written cases just inside and just past its rule, on missing and garbled files, and on the MiM cell built in a Magic process of its own from a copy patched by `tests/cases/ports/shrunk_label.patch`, which must fail on `T`. The PIN sweep tests run the settle check (`--check`) on a synthetic staircase step by step and require its verdict and PCE to equal the post script's, have ngspice load a verdict that the check wrote, and require a check on a missing or garbled waveform, a step that does not start where the last one ended, a step too short for its windows or one past the run to fail and leave no verdict.
 
 `tests/python/test_pin_sweep.py` holds the PIN sweep's post script to cases written in the test. The settle rule is tried just inside and just past 0.2% of VOUT and 5 mV, on drifts that grow, turn back or lie at noise level, and on the two waveforms of the design review's finding 2, which `tests/cases/pin_sweep/make_cases.py` writes: a PCE that reads 25.0% at 1 us and settles near 12.4%, and an overshoot to 1.76 V that decays to 0.93 V over 12 us. Both must fail. The crossings are tried just above and just below 20% and 0.8 times the peak at each edge, against a hand reading (10% at -15 dBm and 30% at -12 dBm cross 20% at -13.5 dBm), with unequal peaks in both orders, a sweep that never leaves the range (a bound and a note, never a figure) and one that never enters it (0 dB). PIN is held within 0.1% to the hand value A^2/R of an analytic RC pair on both pins, and within 0.5% to an ngspice run of the same pair driven like the bench. A missing or garbled file of each kind, a NaN, time that stalls and an unsettled step must each fail.

@@ -173,7 +173,7 @@ The width study runs the `rect3` schematic in ngspice at the hand sizes and at t
 tclsh sizing/width_study.tcl -widths "2/6 3/10 4/14" -jobs 5
 ```
 
-and its 432 runs took 2 hours 15 minutes of wall time. Widths are the total NMOS and PMOS widths in um, each in two fingers. Each amplitude is its own run of 1 us from rest with the source switched on at full amplitude, and the figures are averaged over its last 100 cycles. The PCE peak is a parabola in dBm through the best of six drives (0.6 to 1.9 V a pin) into 100 kOhm and its neighbours. The +5 dBm figures are interpolated in dBm between two runs that bracket +5 dBm, and the 1 MOhm sensitivity is the PIN at which VOUT is 1 V, from runs of 4 us. The limiter is the architecture's tracking shunt (Load stress): two nfet_g5v0d10v5 (W 10, L 0.5) from RFP and RFN to a shared source and p-well X, their gate fed from hi(1) through four diode-connected nfet_g5v0d10v5 (W 1, L 1) and pulled to X by 5 MOhm of xhigh_po, with the p-well to deep n-well and deep n-well to substrate junctions of a 20 um by 12 um pocket on hi(1) modelled by the kit's parasitic diodes.
+and its 432 runs took 2 hours 15 minutes of wall time. Widths are the total NMOS and PMOS widths in um, each in two fingers. Each amplitude is its own run of 1 us from rest with the source switched on at full amplitude, and the figures are averaged over its last 100 cycles. In that run the PCE peak was a parabola in dBm through the best of six drives (0.6 to 1.9 V a pin) into 100 kOhm and its neighbours, which reads the peak high (section Refined peak). The +5 dBm figures are interpolated in dBm between two runs that bracket +5 dBm, and the 1 MOhm sensitivity is the PIN at which VOUT is 1 V, from runs of 4 us. The limiter is the architecture's tracking shunt (Load stress): two nfet_g5v0d10v5 (W 10, L 0.5) from RFP and RFN to a shared source and p-well X, their gate fed from hi(1) through four diode-connected nfet_g5v0d10v5 (W 1, L 1) and pulled to X by 5 MOhm of xhigh_po, with the p-well to deep n-well and deep n-well to substrate junctions of a 20 um by 12 um pocket on hi(1) modelled by the kit's parasitic diodes.
 
 | Limiter | Widths (N/P) | Corner | PCE peak | at PIN | PCE at +5 dBm, 100 kOhm | 1 MOhm sensitivity |
 |---|---|---|---|---|---|---|
@@ -236,6 +236,37 @@ Some figures carry flags. The drive of 0.6 V a pin had not settled within 1 us i
 Every pair meets the 30% PCE peak at every corner before extraction, by 11 points or more, and the 1 MOhm sensitivity has about 10 dB of margin. No pair meets the 5.5 V gate limit into 1 MOhm or an open load at every corner without a limiter. The stress falls as the PMOS widens, because its larger gate capacitance divides the swing that C3 passes, so the 4/14 pair needs 0.21 V of limiting at ss 125 C against 0.40 V for the hand sizes and 0.68 V for 2/6. The 2/6 pair also brings its largest capacitor to 4.92 V at ss -40 C, 0.08 V under the 5.0 V limit. The shunt did not help enough: it lowered the open-load gate voltage of the 4/14 pair by 0.11 V at sf 27 C, 0.06 V at ss 125 C and 0.02 V at ff -40 C, not at all at ss -40 C where its five thresholds are highest, and its own transistors saw up to 5.55 V between drain and source. The settled peaks moved no more than the start-up peaks, so its turn-on sits too high for these amplitudes at every corner.
 
 The chain that will carry the limiter takes the 4/14 pair, a 4 um NMOS and a 14 um PMOS, with the hand capacitors and bleed. It costs 1.0 point of PCE peak at sf 27 C and 0.9 dB of sensitivity against the hand sizes, and in return it leaves the limiter the least to do and every capacitor the most margin. Its PCE at +5 dBm into 100 kOhm is 23.1% to 25.1% without a limiter, so a limiter may take little at +5 dBm before PR #1's upper edge moves below it. `sizing/stage_plan.tcl` records the choice, so `design/rect3.tcl` holds it as the chosen block beside the hand values.
+
+### Refined peak
+
+A parabola through drives 0.2 V apart can read the PCE peak high, because the PCE curve falls much faster below its peak than above it. At sf 27 C the 4/14 pair's best drive was 0.8 V, and the parabola through it, 1.0 V and the steep point at 0.6 V (32.8%) peaked at 42.16%, while runs 0.05 V apart never pass 41.76%. The study therefore refines the peak. From the best of the six drives it runs the drives 0.05 V to either side and moves to the better neighbour until the best run has a lower run on each side, and it then fits the parabola in dBm through that run and its two neighbours. The climb stays inside the range of the six drives, a best drive at either end is flagged `edge`, and a case whose climb has not stopped after eight moves fails. The table keeps the fit through the six drives beside the refined one (`pce_coarse_pct` and `pce_coarse_pin_dbm`), and `pce_peak_amplitude_v` gives the best drive.
+
+Only the rows of the chosen 4/14 pair were rerun with the refined fit. They ran at the study's four corners without a limiter, with the tracking shunt, and with the limiter that `rect3` carries (`limited`, section Limiter), whose netlist matches `views/rect3.spice`. The command was
+
+```
+tclsh sizing/width_study.tcl -widths 4/14 -limiter "none limited shunt" -jobs 3 -dir build/study_refit -out build/study_refit/width_study.tsv
+```
+
+and its 252 runs took 58 minutes of wall time and 152 CPU-minutes, of which the 108 PCE runs took 46 CPU-minutes. The refinement added 36 of those runs, two to four a case. The table with every figure and flag is `sizing/results/width_study_refit.tsv`, copied from the run with its generator line. The other pairs' rows in the tables above were not rerun, so their PCE peaks are still the fit through the six drives.
+
+| Limiter | Corner | Refined peak | at PIN | Best drive | Fit through six drives | at PIN | Earlier study |
+|---|---|---|---|---|---|---|---|
+| none | sf 27 C | 41.76% | -7.74 dBm | 0.90 V | 42.16% | -7.60 dBm | 42.16% at -7.60 dBm |
+| none | ss -40 C | 47.44% | -9.33 dBm | 0.75 V | 47.45% | -8.31 dBm | 47.44% at -8.31 dBm |
+| none | ss 125 C | 45.28% | -7.60 dBm | 0.95 V | 45.31% | -7.74 dBm | 45.31% at -7.73 dBm |
+| none | ff -40 C | 43.48% | -9.42 dBm | 0.75 V | 43.32% | -8.66 dBm | 43.32% at -8.66 dBm |
+| limited | sf 27 C | 41.74% | -7.73 dBm | 0.90 V | 42.13% | -7.60 dBm | |
+| limited | ss -40 C | 47.44% | -9.32 dBm | 0.75 V | 47.45% | -8.31 dBm | |
+| limited | ss 125 C | 45.23% | -7.73 dBm | 0.95 V | 45.25% | -7.84 dBm | |
+| limited | ff -40 C | 43.49% | -9.42 dBm | 0.75 V | 43.33% | -8.66 dBm | |
+| shunt | sf 27 C | 41.35% | -6.08 dBm | 1.05 V | 41.33% | -6.65 dBm | 41.52% at -6.64 dBm |
+| shunt | ss -40 C | 47.14% | -9.08 dBm | 0.80 V | 47.26% | -8.18 dBm | 47.26% at -8.19 dBm |
+| shunt | ss 125 C | 44.85% | -6.76 dBm | 1.00 V | 44.88% | -7.81 dBm | 44.88% at -7.81 dBm |
+| shunt | ff -40 C | 43.47% | -9.45 dBm | 0.75 V | 43.10% | -8.95 dBm | 43.11% at -8.94 dBm |
+
+At sf 27 C the fit through six drives read 0.40 points high without a limiter and 0.39 points high with the limiter of `rect3`. It read 0.12 points high for the shunt at ss -40 C and 0.16 to 0.37 points low at ff -40 C, and it lay within 0.03 points in the other rows. At sf 27 C the refined peaks agree with the best runs 0.05 V apart (41.755% at 0.9 V without the limiter and 41.733% with it, both at -7.48 dBm) and with the 41.76% and 41.73% that the third design review measured at the same spacing. The top is flat, so the PIN of the peak is less certain than its PCE. At sf 27 C the runs at 0.85 and 0.9 V differ by 0.008 points over 0.6 dB, and without a limiter the refined PIN lies 1.0 dB (ss -40 C) and 0.8 dB (ff -40 C) under the wide fit's at nearly the same PCE. The limiter of `rect3` costs at most 0.05 points of PCE peak (ss 125 C), and nothing measurable at the cold corners.
+
+Note that at ss -40 C, without a limiter and with `limited`, the best drive of 0.75 V and its neighbour at 0.7 V had not settled within 1 us (VOUT drifted by 0.35% and 1.0% over the second half, flagged `unsettled`), so the refined peak there rests on runs that read optimistic by the drift. At ff -40 C the 0.7 V neighbour is flagged in the same way and the best run is settled. The stress and sensitivity figures of the rerun `none` and `shunt` rows agree with the earlier table within 0.01 V, 0.01 points and 0.01 dB. The tracking shunt's fit through six drives at sf 27 C fell from 41.52% to 41.33%, because its run at 1.0 V reads 41.32%, against 41.51% for the netlist that the study's code wrote when the earlier table was made (one run, `tclsh sizing/smoke.tcl -netlist build/study_refit/netlists/rect3_w4_14_shunt_earlier.spice -amplitude 1.0 -rload 1e5 -corner sf -temp 27 -stop 1e-6 -dir build/study_refit/check_earlier_a1.0`). The two netlists differ only in the lengths of the bleed and of the shunt's 5 MOhm resistor, which the bleed plan now gives as 203.38 um and 677.955 um against 204.01 um and 678.99 um before. That shunt was not built, and its PCE curve is not smooth near the peak (40.79% at 0.95 V between 40.72% at 0.8 V and 41.32% at 1.0 V), so its refined peak carries that doubt.
 
 ### Earlier attempt
 
