@@ -172,8 +172,6 @@ def read_steps(path, need_steps=True):
         raise SweepError(f"{path}: no step lines")
 
     # Check the steps against each other and their windows
-    window = settings["cycles"] / settings["frequency"]
-    spacing = settings["spacing"]
     for position, step in enumerate(steps):
         where = f"{path}:{step['line']}"
         if step["index"] != position + 1:
@@ -181,17 +179,21 @@ def read_steps(path, need_steps=True):
         step["index"] = position + 1
         if step["amplitude"] <= 0:
             raise SweepError(f"{where}: amplitude must be positive")
-        if step["end"] <= step["start"]:
-            raise SweepError(f"{where}: step ends before it starts")
-        if position:
-            before = steps[position - 1]["end"]
-            if abs(step["start"] - before) > 1e-9 * max(abs(before), window):
-                raise SweepError(f"{where}: step starts at {step['start']:g} s, not where step {position} ends")
-        first = step["end"] - window - 2 * spacing
-        if first < step["start"] - 1e-9 * window:
-            raise SweepError(f"{where}: step is too short, its first window starts at {first:g} s, "
-                             f"before the step at {step['start']:g} s")
+        place_step(step, steps[position - 1]["end"] if position else None, position, settings, where)
     return settings, steps
+
+
+def place_step(step, before, position, settings, where):
+    # Check that a step follows the one before it and holds its three windows
+    window = settings["cycles"] / settings["frequency"]
+    if step["end"] <= step["start"]:
+        raise SweepError(f"{where}: step ends before it starts")
+    if before is not None and abs(step["start"] - before) > 1e-9 * max(abs(before), window):
+        raise SweepError(f"{where}: step starts at {step['start']:g} s, not where step {position} ends")
+    first = step["end"] - window - 2 * settings["spacing"]
+    if first < step["start"] - 1e-9 * window:
+        raise SweepError(f"{where}: step is too short, its first window starts at {first:g} s, "
+                         f"before the step at {step['start']:g} s")
 
 
 def number_of(word, where):
@@ -475,7 +477,7 @@ def read_checks(path):
         if settled not in (0, 1):
             raise SweepError(f"{where}: settled must be 0 or 1, not {words[3]}")
         if end <= start or seconds < 0:
-            raise SweepError(f"{where}: a check must end after it starts and take a positive time")
+            raise SweepError(f"{where}: a check must end after it starts and take no negative time")
         checks.append({"start": start, "end": end, "settled": int(settled), "cpu_s": seconds})
     if not checks:
         raise SweepError(f"{path}: no check lines")
@@ -507,17 +509,12 @@ def check(folder, start_word, end_word):
     start = number_of(start_word, "check start")
     end = number_of(end_word, "check end")
     settings, steps = read_steps(folder / STEPS_FILE, need_steps=False)
-    before = steps[-1]["end"] if steps else 0.0
-    window = settings["cycles"] / settings["frequency"]
-    if abs(start - before) > 1e-9 * max(before, window):
-        raise SweepError(f"the step under check starts at {start:g} s, not where step {len(steps)} ends")
-    if end - window - 2 * settings["spacing"] < start - 1e-9 * window:
-        raise SweepError(f"the step under check, {start:g} s to {end:g} s, is too short for its windows")
+    step = {"index": len(steps) + 1, "start": start, "end": end}
+    place_step(step, steps[-1]["end"] if steps else 0.0, len(steps), settings, "the step under check")
     vectors = read_raw(folder / RAW_FILE)
     check_vectors(vectors, settings, folder / RAW_FILE)
     if end > vectors["time"][-1] * (1 + 1e-12):
         raise SweepError(f"the check ends at {end:g} s, after the run at {vectors['time'][-1]:g} s")
-    step = {"index": len(steps) + 1, "start": start, "end": end}
     results = settle_step(vectors, step, settings)
     settled = all(result["settled"] for result in results.values())
     figure = step_figures(vectors, step, settings)
