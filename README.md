@@ -174,7 +174,7 @@ Every deck drives RFP and RFN with ideal sine sources in antiphase against VSS a
 
 A step runs in chunks until its settle test passes. The first check comes 1.12 us after the step starts, and each chunk adds 0.2 us, up to 40 chunks. After every chunk the control block writes the waveforms so far and runs `benches/pin_sweep.py --check START END`, which applies the post script's own settle test and PCE to the step and writes its verdict as a one-point ngspice raw file that the control block loads. So the deck and the post script cannot disagree on where a step settles. An earlier deck carried its own copy of the rule on ngspice's `meas`, which does not interpolate at a window's edges, and at ff 27 C it ran the step at 0.55 V to the cap of 40 chunks, where the post script finds the step settled from chunk 19. The cap ended the sweep at 20.1%, above 20%, so PR #1's lower edge was not crossed and the row failed for want of its figure. A check that writes no verdict ends the sweep with an `error` line in `pin_sweep.steps`, which the post script refuses. Each check's CPU time goes to `pin_sweep.checks`, and `cpu_s` counts it with ngspice's analysis time.
 
-Where the top step's PCE is within a point of 20%, the sweep takes one step at 3.75 V a pin next and then goes on down the ladder, so that the upper edge of PR #1 is crossed inside the sweep. The extracted runs read 15.5% at the top step at ff 27 C and 17.1% at ss -40 C, so the extra step guards against a corner or a change that lifts the top step's PCE, and costs nothing where it is not taken. The test reads three windows of 100 cycles whose starts lie 0.5 us apart, at the end of the step, on VOUT and on the six gate biases hi(k) - g1(k) and hi(k) - g2(k). From the window means it takes the drifts d1 and d2 and their ratio, and sums the rest of the geometric series. A step is settled when that change still to come is under 0.2% of VOUT and under 5 mV on every bias. The post script judges every step again at the end of the run and fails the run on any step that has not settled.
+Where the top step's PCE is within a point of 20%, the sweep takes one step at 3.75 V a pin next and then goes on down the ladder, so that the upper edge of PR #1 is crossed inside the sweep. In the `signoff run --only spec` of the table below the top step read 14.99 to 17.67% at the fifteen corners, so the extra step guards against a corner or a change that lifts the top step's PCE, and costs nothing where it is not taken. The test reads three windows of 100 cycles whose starts lie 0.5 us apart, at the end of the step, on VOUT and on the six gate biases hi(k) - g1(k) and hi(k) - g2(k). From the window means it takes the drifts d1 and d2 and their ratio, and sums the rest of the geometric series. A step is settled when that change still to come is under 0.2% of VOUT and under 5 mV on every bias. The post script judges every step again at the end of the run and fails the run on any step that has not settled.
 
 The post script is stricter than the geometric rule alone in three ways. A drift that grows or turns back fails the step. A change still to come is also estimated from the slope inside the last window times the time constant that the ratio gives, and the larger estimate counts. Drifts under a hundredth of the tolerance count as solver noise. The rule alone accepted an overshoot whose windows straddle its peak, the second case of the design review's finding 2, and the slope check refuses it.
 
