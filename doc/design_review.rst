@@ -114,7 +114,7 @@ Rows 1 to 8 are the first review's findings, with figures from schematic ngspice
      - Of the stress levers, only an amplitude limiter meets the row, and one with wells on the RF pins shorts the source. With the n-well diodes of a PMOS stack on RFP and RFN modelled, the pins' swing below VSS shorts the source.
      - serious
      - Every NMOS of the limiter sits in one isolated p-well, the shunts' common source, inside a deep n-well on hi1, and its PMOS sit in an n-well on hi1, so no junction of an RF pin reaches the substrate. Its PCE cost at +5 dBm into 100 kOhm counts in PR #1.
-     - ``tests/tcl/netlist.test`` finds no transistor of ``rect3`` or ``base3`` with an n+ diffusion on RFP or RFN over the substrate or an n-well on a pin, and it catches a planted case of each. The leaf cell ``limiter`` (107 um2) is clean in drc, lvs and pex under ``signoff run``. With the limiter the schematic's worst gate voltage at +5 dBm into an open load from rest is 5.38 V (stage 1's MP1 at ss 27 C) and the worst VDS 5.38 V (the limiter's M1 at ss 125 C), so both stress rows hold at every corner before extraction. The stress bench on the extracted chain is not built yet.
+     - ``tests/tcl/netlist.test`` finds no transistor of ``rect3`` or ``base3`` with an n+ diffusion on RFP or RFN over the substrate or an n-well on a pin, and it catches a planted case of each. The leaf cell ``limiter`` (107 um2) is clean in drc, lvs and pex under ``signoff run``. With the limiter the schematic's worst gate voltage at +5 dBm into an open load from rest is 5.38 V (stage 1's MP1 at ss 27 C) and the worst VDS 5.38 V (the limiter's M1 at ss 125 C), so both stress rows hold at every corner before extraction. The extracted chain fails the VDS row at ss 125 C into light loads. The stress bench on the extracted chain is not built yet.
    * - M1
      - The trapezoidal method rings on this circuit and reads PCE high. On the three-stage schematic at tt, 1.094 V a pin, trap at 10 ps over 2 us flips the source current between +63 and -65 mA every step (true value about -0.6 mA), reads VOUT 0.8% high and PCE 35.24% against 34.73% with gear at 5 ps. Trap at 20 ps rang too.
      - serious
