@@ -295,7 +295,7 @@ The hand sizes at ss 125 C and ff -40 C settled every bias in 0.89 to 5.14 us. A
 
 ## Limiter
 
-The limiter sits across RFP and RFN and takes power only near the top of the sweep, so that in the schematic the drive that delivers +5 dBm into a light load stays low enough for the stress rows. The extracted `rect3` fails the VDS row at ss 125 C into light loads, on the limiter's own shunt NMOS (open-items list). It is a pair of NMOS shunts whose gate mirrors the current that a chain of PMOS diodes draws from hi1. The sizes are the `limiter` block of `design/rect3.tcl`, and the netlist generator puts the same subcircuit into `rect3` and `base3` (instance `XLIM` on RFP, RFN and hi1), so the reverse-charge comparison runs both at the same drive.
+The limiter sits across RFP and RFN and takes power only near the top of the sweep, so that in the schematic the drive that delivers +5 dBm into a light load stays low enough for the stress rows. The extracted `rect3` fails the VDS row at ss 125 C into light loads, on the limiter's own shunt NMOS (open-items list). The limiter is a pair of NMOS shunts whose gate mirrors the current that a chain of PMOS diodes draws from hi1. The sizes are the `limiter` block of `design/rect3.tcl`, and the netlist generator puts the same subcircuit into `rect3` and `base3` (instance `XLIM` on RFP, RFN and hi1), so the reverse-charge comparison runs both at the same drive.
 
 | Instance | Device | Drain | Gate | Source | Body | Size |
 |---|---|---|---|---|---|---|
